@@ -4,27 +4,30 @@
 #   make gmid   gm/ID tables of nfet_01v8 and pfet_01v8 (nerlock/gmid.py) into build/gmid
 #   make corners  every bench at slow_cold and fast_hot too (a longer, recorded sweep)
 #   make plots  docs/ac_tt.png and docs/step_tt.png from the tt runs (after make sim)
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac step noise thd supply tone loops ota bias buf
 CORNER  ?= tt
 
-.PHONY: build-dir sim corners test pytest signoff pending gmid plots clean $(addprefix sim-,$(BENCHES))
+VENV_STAMP := $(VENV)/.installed
 
-sim: build-dir $(addprefix sim-,$(BENCHES))
+.PHONY: venv build-dir sim corners test pytest signoff pending gmid plots clean $(addprefix sim-,$(BENCHES))
+
+sim: $(VENV_STAMP) build-dir $(addprefix sim-,$(BENCHES))
 	@for b in $(BENCHES); do echo "== $$b ($(CORNER))"; cat build/signoff/nerlock.sim.$$b/spec/table.md; done
 
-$(addprefix sim-,$(BENCHES)): sim-%: build-dir
+$(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) build-dir
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 > build/sim-$*.log 2>&1 || (cat build/sim-$*.log; exit 1)
 
 corners:
 	$(MAKE) sim CORNER=slow_cold
 	$(MAKE) sim CORNER=fast_hot
 
-test: pytest signoff pending
+test: $(VENV_STAMP) pytest signoff pending
 
-pytest:
+pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -34,10 +37,10 @@ pending:
 	@echo "== signoff/pending (unmet rows and parts not built yet)"
 	@cat signoff/pending
 
-plots:
+plots: $(VENV_STAMP)
 	$(PYTHON) -m nerlock.plots
 
-gmid:
+gmid: $(VENV_STAMP)
 	$(PYTHON) -m nerlock.gmid --out build/gmid
 
 clean:
@@ -45,3 +48,11 @@ clean:
 
 build-dir:
 	@mkdir -p build
+
+# project Python environment (the benches' post steps use it too)
+venv: $(VENV_STAMP)
+
+$(VENV_STAMP): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@

@@ -401,22 +401,6 @@ xs_ib4_4 n_ib4_3 iref n_ib4_4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 
 xs_ib4_5 n_ib4_4 iref n_ib4_5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs_ib4_6 n_ib4_5 iref n_ib4_6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs_ib4_7 n_ib4_6 iref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* -- the half unit of r3: 10 nA = two strings in series under a double-length cascode
-xc_r3h r3 vc s_r3h vss sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half-unit cascode: same W, double L = same density at 10 nA
-xs_r3h1_1 s_r3h iref n_r3h1_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h1_2 n_r3h1_1 iref n_r3h1_2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h1_3 n_r3h1_2 iref n_r3h1_3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h1_4 n_r3h1_3 iref n_r3h1_4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h1_5 n_r3h1_4 iref n_r3h1_5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h1_6 n_r3h1_5 iref n_r3h1_6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h1_7 n_r3h1_6 iref m_r3h vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_1 m_r3h iref n_r3h2_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_2 n_r3h2_1 iref n_r3h2_2 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_3 n_r3h2_2 iref n_r3h2_3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_4 n_r3h2_3 iref n_r3h2_4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_5 n_r3h2_4 iref n_r3h2_5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_6 n_r3h2_5 iref n_r3h2_6 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xs_r3h2_7 n_r3h2_6 iref vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * -- cascode bias vc (see header); supply current ~43 nA at tt
 * feeder unit, no cascode: saturated on the pfet diode, carries Isat
 xs_fd_1 pg iref n_fd_1 vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -465,7 +449,5 @@ Cw_s_t3b s_t3b vss 10f  $ wire load estimate (removed when drawn)
 Cw_s_r1 s_r1 vss 5f  $ wire load estimate (removed when drawn)
 Cw_s_r2 s_r2 vss 5f  $ wire load estimate (removed when drawn)
 Cw_s_r3 s_r3 vss 5f  $ wire load estimate (removed when drawn)
-Cw_s_r3h s_r3h vss 5f  $ wire load estimate (removed when drawn)
-Cw_m_r3h m_r3h vss 5f  $ wire load estimate (removed when drawn)
 Cw_s_ib s_ib vss 10f  $ wire load estimate (removed when drawn)
 .ends nerlock_bias
