@@ -1,0 +1,24 @@
+Nerlock ota_fwd: G of A1/A2 at VCM 1.0 V, tail sinks and replica feed from the bias bank
+.include cells/nerlock_bias.spice
+.param vcm=1.0
+* supply and bank, unused ports parked
+vdd vdd 0 {vdd}
+vrs vrs 0 {vdd}
+bref vrs iref i=100n*(temper+273.15)/300.15
+vtr rterm 0 1.0
+vtt tterm 0 0.45
+xb iref t1a t1b tterm tterm tterm tterm r1 rterm rterm rterm vdd 0 nerlock_bias
+* amplifier, output held at VCM
+vid vid 0 0
+bp p 0 v={vcm} + v(vid)/2
+bn n 0 v={vcm} - v(vid)/2
+xdut p n out t1a t1b r1 vdd 0 nerlock_ota_fwd
+vout out 0 {vcm}
+.control
+set num_threads=1
+* G from a +/-2 mV differential step
+dc vid -0.002 0.002 0.004
+let g_us = 1e6*(i(vout)[1] - i(vout)[0])/0.004
+echo "g_us = $&g_us"
+.endc
+.end
