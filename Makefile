@@ -13,24 +13,24 @@ CORNER  ?= tt
 
 VENV_STAMP := $(VENV)/.installed
 
-.PHONY: venv build-dir sim corners test pytest signoff pending gmid plots clean $(addprefix sim-,$(BENCHES))
+.PHONY: venv gds build-dir sim corners test pytest signoff pending gmid plots clean $(addprefix sim-,$(BENCHES))
 
-sim: $(VENV_STAMP) build-dir $(addprefix sim-,$(BENCHES))
+sim: $(VENV_STAMP) gds build-dir $(addprefix sim-,$(BENCHES))
 	@for b in $(BENCHES); do echo "== $$b ($(CORNER))"; cat build/signoff/nerlock.sim.$$b/spec/table.md; done
 
-$(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) build-dir
+$(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) gds build-dir
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0 > build/sim-$*.log 2>&1 || (cat build/sim-$*.log; exit 1)
 
 corners:
 	$(MAKE) sim CORNER=slow_cold
 	$(MAKE) sim CORNER=fast_hot
 
-test: $(VENV_STAMP) pytest signoff pending
+test: $(VENV_STAMP) pytest gds signoff pending
 
 pytest: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 pending:
@@ -48,6 +48,10 @@ clean:
 
 build-dir:
 	@mkdir -p build
+
+# drawn cells into build/gds (signoff builds nothing)
+gds: $(VENV_STAMP)
+	$(PYTHON) layout/core.py
 
 # project Python environment (the benches' post steps use it too)
 venv: $(VENV_STAMP)

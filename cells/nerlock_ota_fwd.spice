@@ -16,8 +16,8 @@ XMRB2 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMRB3 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * antiparallel diffusors
-XMDA ta ga tb vss sky130_fd_pr__nfet_01v8 W=3.76 L=8 ad=1.09 as=1.09 pd=8.1 ps=8.1  $ S_d/S_r 0.31 sets k ~2.8; W is the Q trim; 30 um2 for I_F's mismatch
-XMDB tb gb ta vss sky130_fd_pr__nfet_01v8 W=3.76 L=8 ad=1.09 as=1.09 pd=8.1 ps=8.1
+XMDA ta ga tb vss sky130_fd_pr__nfet_01v8 W=3.73 L=8 ad=1.08 as=1.08 pd=8.04 ps=8.04  $ S_d/S_r 0.31 sets k ~2.8; W is the Q trim; 30 um2 for I_F's mismatch
+XMDB tb gb ta vss sky130_fd_pr__nfet_01v8 W=3.73 L=8 ad=1.08 as=1.08 pd=8.04 ps=8.04
 
 * replica feeds, mirror 1:1:1 of ir
 XMP0_1 ir ir p0 vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two L=20 segments: W/L 0.1, 160 um2 a device
