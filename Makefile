@@ -3,7 +3,7 @@
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make gmid   gm/ID tables of nfet_01v8 and pfet_01v8 (nerlock/gmid.py) into build/gmid
 #   make corners  every bench at slow_cold and fast_hot too (a longer, recorded sweep)
-#   make plots  docs/ac_tt.png and docs/step_tt.png from the tt runs (after make sim)
+#   make plots  doc/ac_tt.png and doc/step_tt.png from the tt runs (after make sim)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml

@@ -2,7 +2,7 @@
 
 `make plots` (after `make sim`) runs `python3 -m nerlock.plots`: it reads the ac and step
 records that `signoff sim signoff/nerlock.toml BENCH --corner tt --samples 0` left under
-build/signoff/ and writes docs/ac_tt.png and docs/step_tt.png. The PNGs are generated files,
+build/signoff/ and writes doc/ac_tt.png and doc/step_tt.png. The PNGs are generated files,
 committed with this generator; each names in its title the bench and corner that made it.
 """
 import argparse
@@ -63,7 +63,7 @@ def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--build", default="build/signoff")
     p.add_argument("--corner", default="tt")
-    p.add_argument("--out", default="docs")
+    p.add_argument("--out", default="doc")
     a = p.parse_args(argv)
     try:
         plot_ac(a.build, a.corner, os.path.join(a.out, f"ac_{a.corner}.png"))

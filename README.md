@@ -61,14 +61,14 @@ wire loads; nothing is drawn or extracted yet). Mismatch rows: 30 fixed-seed sam
 | buffer_window (buf.gain_min, project row) | >= 0.9 | 0.9955 | 0.9958 | 0.9941 |
 | bank_compliance (bias.vmin_t1a_v, project row) | <= 0.3 V | 0.219 | 0.208 | 0.241 |
 
-![AC response at tt](docs/ac_tt.png) ![Full-supply steps at tt](docs/step_tt.png)
+![AC response at tt](doc/ac_tt.png) ![Full-supply steps at tt](doc/step_tt.png)
 
 (`make plots`, from the ac and step benches at tt, schematic.)
 
 Excess phase of A1/A2 at 10 kHz (loops bench): 0.81 / 0.86 / 0.74 deg. What is not met or not
 built is in `signoff/pending` (the model, the faults, the layout, the crossings, the stretch
-THD); the review of the plan and how each finding is covered is in `docs/review.md`, the
-design failures met on the way in `docs/design-notes.md`.
+THD); the review of the plan and how each finding is covered is in `doc/review.md`, the
+design failures met on the way in `doc/design-notes.md`.
 
 ## Use
 
@@ -89,4 +89,4 @@ matplotlib). `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 into
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
 tone, loops, and the block benches ota, bias, buf); `nerlock/` Python (measure.py, the benches'
 measurement code; gmid.py); `signoff/` the configuration, the locked limits' copy and the
-pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `docs/`.
+pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `doc/`.
