@@ -1,0 +1,167 @@
+Nerlock design review record
+============================
+
+We keep one row for each fault found in the review of the plan (R1-R10, S1)
+and in the review of the first cut (T1-T6, V1-V3). A finding is high when a
+binding row would fail or the section would lock into the limit cycle, medium
+when it costs margin or makes a bench read wrong, and low when it concerns
+only the record or the style. Runs are
+``signoff sim signoff/nerlock.toml BENCH --corner C`` on the schematic unless
+a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 34 24
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - **R1** At slow_cold the stacked A1/A2 (pfet load, input pair,
+       degeneration diode, cascode sink) needs 1.62-1.69 V on a 1.62 V
+       supply, so the input window shrinks to 0-60 mV and Q passes 6.5.
+     - high
+     - Degeneration moved between the split-tail sources as weak-inversion
+       diffusors with no DC drop. Low-voltage cascode sinks need 0.3 V at
+       most. VCM = 1.0 V was chosen from a DC sweep.
+     - ota bench, rows vcm_window_fwd and vcm_window_fb at every corner.
+       bias bench, row bank_compliance.
+   * - **R2** No follower holds VCM at every corner. A pfet FVF tops out
+       near 0.66 V, and a weak-inversion nfet FVF leaves M1 in triode at
+       fast_hot with a gain near 0.2.
+     - high
+     - nfet FVF with its shunt device in strong inversion and M1's body on
+       its source. Both window edges are checked.
+     - buf bench, row buffer_window (lowest gain over 0.9-1.1 V) at every
+       corner.
+   * - **R3** The linear-range budgets contradict each other. Holding
+       a = 0.30-0.36 with one diode in A1 forces a plain A3, which gives
+       -40 to -42 dB THD at slow_cold.
+     - medium
+     - A1/A2 at 3.5-4 times a plain pair's range, A3 at 1.3-1.5 times, both
+       of the same kind.
+     - ota bench prints vl_fwd_mv, vl_fb_mv, vl_ratio and a. Row
+       slew_ratio.
+   * - **R4** The THD bench under-drives. A3 compresses at 100 mVpp, so a
+       drive sized from the AC gain reaches only 73-84 mVpp and THD reads
+       4-5 dB too good.
+     - high
+     - The thd bench rescales its drive until the output is 100 mVpp within
+       0.5 % and prints the drive. The measurement fails outside 2 %.
+     - thd bench (amp_in_mv). pytest test_thd_known_tone,
+       test_thd_80mvpp_fails and test_thd_amplitude_window.
+   * - **R5** Q leaves out the forward amplifiers' excess phase. Each
+       degree moves Q by about 16 %, and a large pfet mirror's 1.6-3.8 deg
+       gives Q 5-8.5.
+     - high
+     - The excess phase is designed into alpha with a spread under 0.3 deg
+       over the corners. The model is to use complex G.
+     - loops bench prints phi_a1_deg and phi_a2_deg at every corner. Row
+       model_q (pending, the model is not built).
+   * - **R6** With A3 live, A1's opened loop holds the section's own
+       damping and reads about 14 deg, so stability_forward fails at every
+       corner.
+     - medium
+     - In the loops bench A3 is biased with its inputs AC-grounded at VCM
+       and stays as part of the load.
+     - loops bench netlist. Row stability_forward at every corner.
+   * - **R7** With the input held at 0 V the section never settles. v2 and
+       v3 creep, and ring_mv reads 40-60 mV with no ringing.
+     - medium
+     - Each full-supply step is followed 0.5 ms later by the input's return
+       to VCM. The drift of v2 and v3 is printed.
+     - step bench drift prints. Row ringing. Fault plain_section fails the
+       ringing row by a sustained cycle.
+   * - **R8** The alpha mismatch budget left out the pfet mirror loads.
+       With 30 um2 loads sigma(alpha) is about 4 %, and 30 samples pass
+       with about 0.5 % odds.
+     - high
+     - Load area is budgeted against the excess phase. Bank units are large
+       and every matched unit is its own instance.
+     - Row q_mismatch (30 samples). ota bench with 30 samples (see V2).
+   * - **R9** A3 loses gm off balance, one-sided. With 16 um2 loads the
+       3-sigma loss is 4.4 % of alpha, and about 18 % of 30-sample runs
+       hold a sample under Q = 2.8.
+     - high
+     - Worst-sample term in the alpha budget, pfet loads of 100 um2 or more,
+       and VL3 at 1.3-1.5 times a plain pair.
+     - Row q_mismatch. The ac bench's worst-sample offset print is not built
+       yet.
+   * - **R10** Smaller budget slips. The noise sum left out A2's node
+       weight, split tails make sink noise differential, and 5 um MIM units
+       move f0 by +16.6 % at fast_hot.
+     - medium
+     - Weight added, sinks in strong inversion (gm/ID of 8 or less), MIM
+       units 25.7 um a side.
+     - Rows noise and f0 at every corner.
+   * - **S1** One diffusor with joined replicas saturates at 2*I_F, so
+       a = 1.2 and the section locks into the limit cycle.
+     - high
+     - Two antiparallel diffusors, each gated by its own replica, reach the
+       full tail current.
+     - ota bench imax_fwd_na, imax_fb_na and a. Row slew_ratio.
+   * - **T1** Q and f0 have no mismatch margin at the extreme corners. At
+       fast_hot one of 30 samples reads Q 2.785 and f0 reaches 12.24 kHz.
+     - high
+     - Cut sigma(1 - alpha) to 0.0105 at tt, 0.0115 at slow_cold and 0.009
+       at fast_hot, and sigma(f0)/f0 to 1.2 %. Mismatch is attributed by
+       device group first, then area is added where it counts.
+     - Rows q, f0 and ringing with 30 samples at slow_cold and fast_hot
+       (project rows in the sign-off configuration).
+   * - **T2** ``make sim`` fails on a fresh machine. With an empty HOME and
+       a python3 without scipy the first post step stops.
+     - medium
+     - ``make sim`` and ``make test`` build their own Python environment
+       from requirements.txt, and the post steps use it.
+     - ``make sim`` on a fresh clone with an empty HOME.
+   * - **T3** The review record was not where the specification puts it and
+       had no severity.
+     - low
+     - This record, with its four columns, in doc/.
+     - This record.
+   * - **T4** Cell files opened with long derivations, port lists and
+       how-to notes.
+     - low
+     - Cells open with ``.subckt`` and benches with their title line. Labels
+       and size reasons stay, derivations move to the design notes. The
+       bias bank is typed out by nerlock/bank.py.
+     - pytest test_bank (committed bank equals the generator's output).
+       Bench figures at tt unchanged by the restyle.
+   * - **T5** THD has 2.6 dB of margin before layout (-42.6 dB at
+       slow_cold), and the -50 dB stretch is missed by 5-7 dB at every
+       corner.
+     - medium
+     - Set A1/A2's degeneration where the diffusors' expansion cancels the
+       pair's compression, or widen A3's range with a held under 0.6. The
+       aim is -46 dB at every corner.
+     - Row thd at every corner and at the crossings (the crossings target
+       does not run the thd bench yet).
+   * - **T6** The crossings were never run. Scratch runs of the ac bench
+       alone gave f0 11.56 kHz at ff, 1.62 V, 70 C with cap low.
+     - medium
+     - ``make crossings`` runs the block benches and the section's ac and
+       step benches at the crossings, outside CI.
+     - The crossings table in Nerlock crossings.
+   * - **V1** Re-centring Q upward before the mismatch is cut breaks the
+       high end. Q 4.31 at tt puts a slow_cold sample at Q 6.67.
+     - high
+     - Cut sigma first, then centre 1/Q midway between the slow_cold and
+       fast_hot spreads (about Q 4.1 at tt). Q and f0 are trimmed together.
+     - Rows q, f0 and ringing with 30 samples at slow_cold and fast_hot.
+   * - **V2** Diffusor and replica area alone leaves a floor. Four times
+       the area cuts sigma of A1/A2's G only from 2.91 % to 1.96 %, the
+       rest coming from the pfet loads and the replica-feed pfets.
+     - high
+     - Grow the replica-feed mirror (series-stacked L) and the pfet loads
+       to about 2.5 times their area, then retrim alpha for the new excess
+       phase.
+     - ota bench with 30 samples at three corners. Mismatch attribution
+       table in the design notes.
+   * - **V3** More current at the same device sizes buys no matching, and
+       it costs the pfet loads about 25 mV of V_SG a doubling while M1A has
+       only 0.226 V of V_DS at slow_cold.
+     - medium
+     - Scale area with current (N copies of each device keep the current
+       density and headroom), or add area only where V2 says.
+     - ota bench with 30 samples at three corners. Mismatch attribution
+       table in the design notes.

@@ -67,8 +67,8 @@ wire loads; nothing is drawn or extracted yet). Mismatch rows: 30 fixed-seed sam
 
 Excess phase of A1/A2 at 10 kHz (loops bench): 0.81 / 0.86 / 0.74 deg. What is not met or not
 built is in `signoff/pending` (the model, the faults, the layout, the crossings, the stretch
-THD); the review of the plan and how each finding is covered is in `doc/review.md`, the
-design failures met on the way in `doc/design-notes.md`.
+THD). How each review finding is covered is in the Nerlock design review record, and the
+design failures met on the way are in the Nerlock design notes (both in `doc/`).
 
 ## Use
 
@@ -89,4 +89,5 @@ matplotlib). `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 into
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
 tone, loops, and the block benches ota, bias, buf); `nerlock/` Python (measure.py, the benches'
 measurement code; gmid.py); `signoff/` the configuration, the locked limits' copy and the
-pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `doc/`.
+pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `doc/` the
+design notes, the design review record and the plots.
