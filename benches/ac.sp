@@ -1,27 +1,33 @@
 Nerlock ac: f0 and Q of the section from the source through 50 kOhm, 2 pF load
-* f0 where the phase of out/src crosses -90 deg; Q = |H(f0)|/|H(100 Hz)| (nerlock.measure ac).
-* The operating point is checked first: v3 must sit at the input's DC level (VCM), or no data
-* is written and the measurement fails.
 .include cells/nerlock.spice
 .param vcm=1.0
 vdd vdd 0 {vdd}
-* bench reference: ideal PTAT 100 nA at 27 C from its own supply (outside the IP)
+
+* PTAT bench reference (outside the IP)
 vrs vrs 0 {vdd}
 bref vrs iref i=100n*(temper+273.15)/300.15
+
+* source and section
 vsrc src 0 dc {vcm} ac 1
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
-* 2 pF sampling load, the kit's MIM (2.024 fF/um2)
+
+* 2 pF sampling load
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* operating point
 op
 let v3 = v(x1.v3)
 let ov = v(out)
 echo "op_v3_v = $&v3"
 echo "op_out_v = $&ov"
+
+* No AC data is written unless v3 sits at VCM, so a wrong operating point fails the measurement.
 let dv = abs(v3 - 1.0)
 if dv < 0.02
   ac dec 100 50 1meg

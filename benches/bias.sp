@@ -1,20 +1,12 @@
 Nerlock bias bench: the cascode mirror bank nerlock_bias (currents, ratios, own supply current, compliance)
-* Run: signoff sim signoff/nerlock.toml bias --corner tt   (also slow_cold, fast_hot)
-* Prints: iref_na; i_<port>_na for every sink; ratio_<port> (sink current / iref);
-* idd_bank_na (the bank's own current from vdd, sinks excluded); vmin_t1a_v (lowest t1a
-* voltage where its current is within 1% of its value at 0.45 V, from a DC sweep);
-* and checks: v_iref_v, v_vc_v, v_pg_v, v_y_v, v_st1a_v (operating point), i_t1a_0v3_err_pct.
-
 .include cells/nerlock_bias.spice
 
-* Supply of the bank, and the PTAT bench reference from its own supply source vref_sup:
-* 100 nA at 27 C, proportional to absolute temperature, flowing into iref.
+* supply and PTAT bench reference
 vdd vdd 0 {vdd}
 vref_sup vrs 0 {vdd}
 bref vrs iref i=100n*(temper+273.15)/300.15
 
-* Ports held where their loads sit: tail sides at the pair sources (0.45 V),
-* replica feeds and buffer bias at a pfet diode (1.0 V).
+* ports held where their loads sit, tails at 0.45 V and feeds at 1.0 V
 vt1a t1a 0 0.45
 vt1b t1b 0 0.45
 vt2a t2a 0 0.45
@@ -31,9 +23,8 @@ xdut iref t1a t1b t2a t2b t3a t3b r1 r2 r3 ib vdd 0 nerlock_bias
 .control
 set num_threads=1
 
-* ---- operating point ----
+* operating point
 op
-* node voltages (a failed operating point would show here)
 let v_iref = v(iref)
 let v_vc = v(xdut.vc)
 let v_pg = v(xdut.pg)
@@ -44,7 +35,8 @@ echo "v_vc_v = $&v_vc"
 echo "v_pg_v = $&v_pg"
 echo "v_y_v = $&v_y"
 echo "v_st1a_v = $&v_st1a"
-* reference current (drawn from vref_sup) and the sinks (current into each port)
+
+* reference and sink currents
 let iref_na = -1e9*i(vref_sup)
 echo "iref_na = $&iref_na"
 let i_t1a_na = -1e9*i(vt1a)
@@ -67,6 +59,8 @@ echo "i_r1_na = $&i_r1_na"
 echo "i_r2_na = $&i_r2_na"
 echo "i_r3_na = $&i_r3_na"
 echo "i_ib_na = $&i_ib_na"
+
+* ratios to the reference
 let ratio_t1a = i_t1a_na/iref_na
 let ratio_t1b = i_t1b_na/iref_na
 let ratio_t2a = i_t2a_na/iref_na
@@ -87,18 +81,19 @@ echo "ratio_r1 = $&ratio_r1"
 echo "ratio_r2 = $&ratio_r2"
 echo "ratio_r3 = $&ratio_r3"
 echo "ratio_ib = $&ratio_ib"
-* the bank's own supply current (the sinks' currents come from the ports' sources)
+
+* bank's own supply current, sinks excluded
 let idd_bank_na = -1e9*i(vdd)
 echo "idd_bank_na = $&idd_bank_na"
 
-* ---- compliance of t1a: DC sweep of its port voltage, the others held ----
+* compliance of t1a, the other ports held
 dc vt1a 0 0.45 0.001
 let it = -i(vt1a)
 let i0 = it[length(it)-1]
 let err = abs(it/i0 - 1)
-* err crosses 1% for the last time (counted upward) at the compliance edge
+* err crosses 1 % for the last time at the compliance edge
 meas dc vmin_t1a_v when err=0.01 cross=last
-* error at the 0.3 V port voltage that the brief asks for (x-axis index: 0.3 V / 1 mV)
+* index 300 is 0.3 V on the 1 mV sweep
 let e03 = 100*(it[300]/i0 - 1)
 echo "i_t1a_0v3_err_pct = $&e03"
 .endc

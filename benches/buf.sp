@@ -1,47 +1,37 @@
 Nerlock buffer bench: FVF nerlock_buf into a 2 pF MIM load (gain, window, loop margin, HD3, supply)
-* Run: signoff sim signoff/nerlock.toml buf --corner tt   (also slow_cold, fast_hot)
-* Prints: gain, gain_min, vin_lo_v, vin_hi_v, pm_deg, ugf_khz, hd3_db, idd_ua,
-* and checks: op_out_v, op_x_v, loop_dc_db, pm_vinj_deg, hd2_db, h1_mv, pu_out_v, pu_dout_mv.
-
 .include cells/nerlock_buf.spice
 
-* Supply and the bank's 100 nA sink: DC values for op/dc/ac, a 10 us ramp from
-* 0 V for the transient (power-up). The ideal sink stands in for the bank here only.
+* supply and bias, ramped from 0 V in 10 us for the transient
+* The ideal 100 nA sink stands in for the bank in this block bench only.
 Vdd vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 Ib  ib  0 DC 100n  PWL(0 0 10u 100n)
 
-* Input: VCM (swept by the DC run, ramped with the supply in the transient) in
-* series with the 10 kHz test tone, 100 mVpp, which starts at 1 ms.
+* VCM, swept by the DC run, and the 10 kHz tone of 100 mVpp from 1 ms
 Vcm ncm 0 DC 1.0 PWL(0 0 10u 1.0)
 Vsig in ncm DC 0 SIN(0 0.05 10k 1m)
 
 Xdut in out ib x g vdd 0 nerlock_buf
 
-* The 2 pF sampling load (2.003 pF at tt by AC admittance).
+* 2 pF sampling load (2.003 pF at tt)
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1
 
-* FVF loop opened between x (driver side) and g (load side: M2's gate).
-* Middlebrook's double injection: Vp (voltage) in one AC run, Ip (current) in
-* the other, combined into the true return ratio. Both are 0 at DC, so the DC
-* loop stays closed. A voltage injection alone reads T + Zx/Zg; g is a gate
-* (~0.1 pF with Miller against Cx = 2 pF at x), so it reads only ~1.5 deg high;
-* pm_vinj_deg prints it as a check. The only bilateral path is M2's Cgd to out,
-* a low-impedance node (1/gm1 with 2 pF), so the unilateral formula holds.
+* FVF loop opened between x and g, Middlebrook's double injection
+* A voltage injection alone reads about 1.5 deg high, printed as pm_vinj_deg for a check.
 Vp g x  DC 0 AC 1
 Ip 0 x  DC 0 AC 0
 
 .control
 set num_threads=1
 
-* ---- operating point at VCM = 1.0 V ----
+* operating point at VCM = 1.0 V
 op
 let op_out = v(out)
 let op_x = v(x)
 echo "op_out_v = $&op_out"
 echo "op_x_v = $&op_x"
 
-* ---- DC sweep of the input: gain and window ----
-* 0.4 to 1.6 V in 5 mV steps: index 120 is 1.0 V, 100 is 0.9 V, 140 is 1.1 V.
+* gain and window from a DC sweep
+* 0.4 to 1.6 V in 5 mV steps, so index 120 is 1.0 V, 100 is 0.9 V and 140 is 1.1 V.
 dc Vcm 0.4 1.6 5m
 let gdc = deriv(v(out))
 let vsw = v(in)
@@ -49,8 +39,7 @@ let gain = gdc[120]
 let gain_min = vecmin(gdc[100,140])
 echo "gain = $&gain"
 echo "gain_min = $&gain_min"
-* window holding gain >= 0.9 around 1.0 V, linear between sweep points
-* (if the gain holds to the end of the sweep, the edge printed is the sweep end)
+* Window edges are where the gain falls to 0.9, or the sweep's ends if it never does.
 let nlast = length(gdc) - 1
 let vlo = vsw[0]
 let k = 120
@@ -77,7 +66,7 @@ end
 echo "vin_lo_v = $&vlo"
 echo "vin_hi_v = $&vhi"
 
-* ---- FVF loop gain: run 1 voltage injection, run 2 current injection ----
+* loop gain, voltage then current injection
 ac dec 40 1 1g
 let tv = -v(x)/v(g)
 alter @vp[acmag] = 0
@@ -103,10 +92,8 @@ echo "ugf_khz = $&ugf_khz"
 echo "pm_vinj_deg = $&pm_vinj"
 echo "loop_dc_db = $&loop_dc"
 
-* ---- transient: power-up from 0 V, idle supply current, then the tone ----
-* Step fixed at 50 ns (tmax = tstep, then linearized on that grid): 2000 points
-* a cycle. idd: mean over 0.5-1.0 ms (idle, after the 10 us ramp).
-* HD3: DFT of out over 1.5-2.5 ms, ten whole cycles (0.5 ms after the tone starts).
+* power-up, idle supply current, then the tone
+* The step is fixed at 50 ns and linearized on that grid, 2000 points a cycle.
 tran 50n 2.5m 0 50n
 meas tran iavg avg i(vdd) from=0.5m to=1m
 meas tran pu_out find v(out) at=0.9m
@@ -115,8 +102,10 @@ let pu_dout_mv = (pu_out - op1.op_out)*1000
 echo "idd_ua = $&idd_ua"
 echo "pu_out_v = $&pu_out"
 echo "pu_dout_mv = $&pu_dout_mv"
+
+* HD3 over ten whole cycles, 1.5-2.5 ms
 linearize v(out)
-* on the 50 ns grid: index 30000 is 1.5 ms, 49999 the last point before 2.5 ms
+* Index 30000 is 1.5 ms on the 50 ns grid, and 49999 the last point before 2.5 ms.
 let vo = v(out)[30000,49999]
 let tw = time[30000,49999]
 let w0 = 2*pi*10k

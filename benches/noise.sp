@@ -1,20 +1,28 @@
 Nerlock noise: output noise from 100 Hz to 100 kHz, integrated, from .noise
-* Noise at out against the 50 kOhm source; the default sparse solver (KLU breaks .noise).
-* The operating point is checked first: v3 must sit at VCM, or no figure is printed.
 .include cells/nerlock.spice
 .param vcm=1.0
 vdd vdd 0 {vdd}
+
+* PTAT bench reference
 vrs vrs 0 {vdd}
 bref vrs iref i=100n*(temper+273.15)/300.15
+
+* source, section and load
 vsrc src 0 dc {vcm} ac 1
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
+
+* The deck keeps the default sparse solver, because KLU breaks .noise.
 .control
 set num_threads=1
+
+* operating point
 op
 let v3 = v(x1.v3)
 echo "op_v3_v = $&v3"
+
+* noise only with v3 at VCM
 let dv = abs(v3 - 1.0)
 if dv < 0.02
   noise v(out) vsrc dec 50 100 100k

@@ -1,35 +1,39 @@
 Nerlock ota: linear range, saturation current and G of A1/A2 (fwd) and A3 (fb); G against VCM
-* Both amplifiers from one bank, each output held at VCM by a 0 V source (the output current).
-* DC sweep of the differential input vid (+vid/2 on inp, -vid/2 on inn) about VCM:
-* nerlock.measure ota prints G, imax and VL = imax/G for each, VL1/VL3 and
-* a = imax3/(2*imax1) (review R3), and alpha = G3/(2*G1).
-* Then G of each at VCM = 0.9 ... 1.1 V (inputs and output all at VCM): the largest deviation from
-* its value at 1.0 V, in % (review R1: the amplifiers' window must hold VCM +/- 0.1 V).
 .include cells/nerlock.spice
 .param vcm=1.0
 vdd vdd 0 {vdd}
+
+* bank, unused outputs held where the section holds them
 vrs vrs 0 {vdd}
 bref vrs iref i=100n*(temper+273.15)/300.15
 vtr rterm 0 1.0
 vtt tterm 0 0.45
 xb iref t1a t1b tterm tterm t3a t3b r1 rterm r3 rterm vdd 0 nerlock_bias
+
+* differential input about VCM
 vid vid 0 0
 bp p 0 v={vcm} + v(vid)/2
 bn n 0 v={vcm} - v(vid)/2
+
+* A1/A2 and A3, outputs held at VCM
 xf p n of t1a t1b r1 vdd 0 nerlock_ota_fwd
 vof of 0 {vcm}
 xr p n or t3a t3b r3 vdd 0 nerlock_ota_fb
 vor or 0 {vcm}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* output currents over the differential sweep
 dc vid -0.8 0.8 0.002
 let vid = v(vid)
 let iout = i(vof)
 wrdata ota_fwd.txt vid iout
 let iout = i(vor)
 wrdata ota_fb.txt vid iout
+
 * G against VCM, from +/-2 mV
 setplot const
 let gf = vector(5)
@@ -46,6 +50,8 @@ foreach vv 0.9 0.95 1.0 1.05 1.1
   let const.gr[const.k] = sr
   let const.k = const.k + 1
 end
+
+* largest deviation from the value at 1.0 V
 setplot const
 let df = 100*abs(gf/gf[2] - 1)
 let dr = 100*abs(gr/gr[2] - 1)

@@ -1,23 +1,25 @@
 Nerlock thd: THD at f0 for 100 mVpp at the output, the drive rescaled until it is reached
-* AC first finds f0 (phase of out/src at -90 deg) and |H(f0)|; then a sine at f0 is run from
-* power-up (0 V, 10 us ramps), settled 2 ms, and the next 10 cycles recorded; the drive is
-* rescaled by 100 mVpp over out's fundamental and rerun, up to 6 times, until out is within
-* 0.5% (review R4: sizing the drive from the small-signal gain under-drives a compressing A3).
-* nerlock.measure thd fails unless out's fundamental is 100 mVpp +/- 2%; it prints thd_db.
 .include cells/nerlock.spice
-* pu = 0 holds the supplies steady for the operating point and AC; pu = 1 ramps them from 0.
+* pu = 0 holds the supplies steady for the operating point and AC, and pu = 1 ramps them from 0.
 .param vcm=1.0 amp=0.0125 fsig=10k pu=0
+
+* supply and reference
 vdd vdd 0 pwl(0 {vdd*(1-pu)} 10u {vdd})
 vrs vrs 0 pwl(0 {vdd*(1-pu)} 10u {vdd})
 bref vrs iref i=100n*(temper+273.15)/300.15*(pu > 0.5 ? min(time/10u, 1) : 1)
+
+* sine at f0 from 0.2 ms, section and load
 vsrc src 0 dc {vcm} ac 1 sin({vcm} {amp} {fsig} 0.2m)
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* f0 and |H(f0)|
 op
 ac dec 200 1k 100k
 let h = v(out)/v(src)
@@ -29,6 +31,7 @@ let a0 = 0.05/hf0
 set fsig = "$&f0"
 set ain = "$&a0"
 let per = 1/f0
+
 * record: 10 periods from 2.2 ms (0.2 ms sine start + 2 ms settling), 256 points a period
 let t0 = 2.2m
 let tstop = t0 + 10*per
@@ -37,6 +40,8 @@ set tstop = "$&tstop"
 set dt = "$&dt"
 alterparam fsig = $fsig
 alterparam pu = 1
+
+* rescale the drive until out is 100 mVpp within 0.5 %
 repeat 6
   alterparam amp = $ain
   reset

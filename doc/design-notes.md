@@ -109,3 +109,34 @@ k3 larger than k1, so alpha fell to ~0.56 (Q ~1.1): the section rang rail to rai
 product): A3's diffusor scaled with its current (W 3.29 on a 20 nA feed) so k3 = k1 and
 alpha = a = 0.875: a sustained cycle of 760 mV p-p at tt, 825 mV at fast_hot, 5.29 mV at
 slow_cold (step bench on a patched scratch copy), so the ringing row fails.
+
+## Benches
+
+The decks carry only labels, so we keep here what a reader needs to follow them. Each
+section bench feeds the section from a PTAT bench reference of 100 nA at 27 C, on its own
+supply source, through the 50 kOhm source into the 2 pF MIM load.
+
+| bench | stimulus and record | figures |
+|---|---|---|
+| ac | operating point, then AC from 50 Hz to 1 MHz; no data unless v3 sits at VCM | f0 where the phase of out/src crosses -90 deg, Q as \|H(f0)\|/\|H(100 Hz)\| |
+| step | power-up in 10 us, input VCM to 0 V at 1 ms, to VDD at 1.5 ms, back to VCM at 2 ms, then VCM to VDD at 6 ms, to 0 V at 6.5 ms, back at 7 ms (1 us edges) | ring_mv, the larger peak-to-peak of out over [3, 5] ms and [8, 10] ms, and the drift of v2, v3 in each window |
+| noise | .noise from 100 Hz to 100 kHz with the default solver (KLU breaks .noise) | vn_uv |
+| thd | AC finds f0 and \|H(f0)\|, then a sine at f0 from power-up, 2 ms of settling and 10 recorded cycles; the drive is rescaled up to six times until out is 100 mVpp within 0.5 % | thd_db, amp_in_mv |
+| supply | power-up, mean of I(vdd) over 3-4 ms | idd_ua |
+| tone | one run a tone from power-up, sine from 0.2 ms, whole periods after 2 ms (2 at 1 kHz, 10 at 10 kHz, 100 at 100 kHz) | gain_10k = A(10k)/A(1k), sel_db = 20 log10(A(10k)/A(100k)) |
+| loops | Tian probes in every loop (series voltage in run 1, shunt current in run 2), each loop on its own copy of bank and reference | pm_fwd_deg, pm_buf_deg, phi_a1_deg, phi_a2_deg |
+| ota | DC sweep of the differential input about VCM with both outputs held at VCM, then G at VCM 0.9-1.1 V from a 4 mV step | G, imax and VL = imax/G of each amplifier, VL1/VL3, a, alpha, the G deviations over VCM |
+| bias | tails held at 0.45 V and feeds at 1.0 V, then a DC sweep of t1a from 0 to 0.45 V | sink currents and ratios, idd_bank_na, vmin_t1a_v |
+| buf | DC sweep of VCM, the FVF loop by double injection, power-up and a 10 kHz tone of 100 mVpp | gain, gain_min, the window where gain >= 0.9, pm_deg, hd3_db, idd_ua |
+
+In the loops bench, A1's loop carries C1, a live A2 on C2 with the buffer and its load, A3
+biased with both inputs at VCM, and a second A3 whose input gate sits on v2. A live A3 would
+put the section's own damping into the loop and read about 14 deg (review R6). A2's loop
+carries C2, the buffer and an A3 input gate. Two more copies give the buffer's loop and the
+phase of A1's and A2's G at f0 (review R5).
+
+In the buffer bench an ideal 100 nA sink stands in for the bank, in this block bench only.
+The FVF loop is opened between x and g. A voltage injection alone reads T + Zx/Zg, and g is a
+gate of about 0.1 pF against Cx = 2 pF, so it reads only about 1.5 deg high. The bench prints
+it as pm_vinj_deg for a check. The only bilateral path is M2's Cgd to out, a low-impedance
+node, so the unilateral double-injection formula holds.
