@@ -4,6 +4,7 @@
 #   make gmid   gm/ID tables of nfet_01v8 and pfet_01v8 (nerlock/gmid.py) into build/gmid
 #   make corners  every bench at slow_cold and fast_hot too (a longer, recorded sweep)
 #   make plots  doc/ac_tt.png and doc/step_tt.png from the tt runs (after make sim)
+#   make bank   cells/nerlock_bias.spice typed out by nerlock/bank.py
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml
@@ -13,7 +14,7 @@ CORNER  ?= tt
 
 VENV_STAMP := $(VENV)/.installed
 
-.PHONY: venv build-dir sim corners test pytest signoff pending gmid plots clean $(addprefix sim-,$(BENCHES))
+.PHONY: venv build-dir sim corners test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
 
 sim: $(VENV_STAMP) build-dir $(addprefix sim-,$(BENCHES))
 	@for b in $(BENCHES); do echo "== $$b ($(CORNER))"; cat build/signoff/nerlock.sim.$$b/spec/table.md; done
@@ -42,6 +43,10 @@ plots: $(VENV_STAMP)
 
 gmid: $(VENV_STAMP)
 	$(PYTHON) -m nerlock.gmid --out build/gmid
+
+bank: $(VENV_STAMP)
+	$(PYTHON) -m nerlock.bank > cells/nerlock_bias.spice.new
+	mv cells/nerlock_bias.spice.new cells/nerlock_bias.spice
 
 clean:
 	rm -rf build

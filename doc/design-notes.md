@@ -140,3 +140,47 @@ The FVF loop is opened between x and g. A voltage injection alone reads T + Zx/Z
 gate of about 0.1 pF against Cx = 2 pF, so it reads only about 1.5 deg high. The bench prints
 it as pm_vinj_deg for a check. The only bilateral path is M2's Cgd to out, a low-impedance
 node, so the unilateral double-injection formula holds.
+
+## Bias bank
+
+The bank (nerlock_bias) is a wide-swing cascode mirror of 20 nA units. nerlock/bank.py types
+it out from a table of unit counts (`make bank`), and a pytest test holds the committed cell
+equal to that output. The bench's PTAT reference of 100 nA at 27 C flows into a
+diode-connected reference of five units, and every other port is a sink that copies the
+reference unit for unit, so each current ratio is a count of units.
+
+| port | current at tt | units | feeds |
+|---|---|---|---|
+| t1a, t1b | 100 nA each | 5 | tail sides of A1 |
+| t2a, t2b | 100 nA each | 5 | tail sides of A2 |
+| t3a, t3b | 80 nA each | 4 | tail sides of A3 |
+| r1, r2, r3 | 20 nA each | 1 | diffusor-replica feeds of A1, A2, A3 |
+| ib | 100 nA | 5 | buffer bias |
+
+A unit is a cascode nfet (W=2 L=4) over a string of seven nfet segments (W=0.42 L=18) in
+series, each device its own instance. The string is 126 um long because the tail sinks' noise
+asks for gm/ID of 8 or less at 20 nA, and the model bins stop at L = 20 um (D5). It reads
+7.6 /V saturated at tt and about 5.9 /V at the bank's V_DS. Its 53 um2 of gate give 265 um2
+per 100 nA side, about 0.55 % ratio sigma. The cascode runs at W/L 0.5 in weak inversion, so
+its V_DSsat is about 4 UT. L=4 keeps a sink at 0.45 V within 0.4 % of the reference, whose
+drain sits near 0.8 V (ratio_t1a 0.9962 at tt, bias bench).
+
+The cascode gate vc is made inside the bank. A feeder string with no cascode sits saturated
+on a pfet diode and carries a unit's saturated current Isat, about 1.14 times 20 nA at tt.
+An 8-unit pfet diode and a 7-unit mirror (W=1 L=10, about 2.9 nA a unit, long for the
+ratio's matching) put 7/8 of Isat into a diode-connected cascode replica over one more unit
+string. That string settles at the V_DS where a unit carries 7/8 of its saturated current,
+0.165 V at tt (bias bench, v_y_v). Every cascode runs at the same current density, so every
+bottom string sits at that V_DS, and the ratios hold their unit counts although the strings
+are just below saturation. A port needs that V_DS plus the cascode's 4 UT, and t1a holds its
+current within 1 % down to 0.219 V at tt (bias bench, vmin_t1a_v).
+
+The bank is not self-biased. With vc low the reference cascode is off, iref rises and the
+feeder lifts vc, so there is no zero-current state. The bank draws Isat + 7/8 Isat from vdd,
+42.7 nA at tt (bias bench, idd_bank_na). The iref node carries the gates of every string. On
+the first cut, with r3's half unit still in (about 14 pF on iref), t1a reached 99 % of its
+current 0.11 ms after a 10 us supply ramp at tt and 0.13 ms at ss, 0 C, 1.62 V (scratch
+transient). Since A3's replica feed was lowered to 20 nA, r3 is a single unit and the half
+unit of D6 is gone. The wire loads Cw_* are estimates, removed when the bank is drawn, and
+the strings' inner diffusions are abutted, so they get none. Changing the reference count
+scales every output by 5 over the new count.
