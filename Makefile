@@ -5,6 +5,7 @@
 #   make corners  every bench at slow_cold and fast_hot too (a longer, recorded sweep)
 #   make plots  doc/ac_tt.png and doc/step_tt.png from the tt runs (after make sim)
 #   make bank   cells/nerlock_bias.spice typed out by nerlock/bank.py
+#   make crossings  block benches, ac and step at the crossings, outside CI, into build/crossings.md
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml
@@ -14,7 +15,7 @@ CORNER  ?= tt
 
 VENV_STAMP := $(VENV)/.installed
 
-.PHONY: venv build-dir sim corners test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
+.PHONY: venv build-dir sim corners crossings test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
 
 sim: $(VENV_STAMP) build-dir $(addprefix sim-,$(BENCHES))
 	@for b in $(BENCHES); do echo "== $$b ($(CORNER))"; cat build/signoff/nerlock.sim.$$b/spec/table.md; done
@@ -25,6 +26,24 @@ $(addprefix sim-,$(BENCHES)): sim-%: $(VENV_STAMP) build-dir
 corners:
 	$(MAKE) sim CORNER=slow_cold
 	$(MAKE) sim CORNER=fast_hot
+
+# crossings of the specification's ranges, one run at a time
+CROSS_CONFIG := signoff/crossings/nerlock_crossings.toml
+CROSS_ALL    := ss_1v62_0c ss_1v62_70c ff_1v62_70c ff_1v98_0c \
+                ss_1v62_0c_rclow ss_1v98_0c_rclow ff_1v62_70c_rchigh ff_1v98_70c_rchigh
+CROSS_STEP   := ss_1v62_0c ss_1v62_70c ff_1v62_70c ff_1v98_0c ss_1v62_0c_rclow ff_1v62_70c_rchigh
+CROSS_RUNS   := $(foreach b,ac buf bias,$(addprefix $(b).,$(CROSS_ALL))) $(addprefix step.,$(CROSS_STEP)) \
+                $(addprefix ota.,$(CROSS_ALL))
+
+crossings: $(VENV_STAMP) build-dir
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for r in $(CROSS_RUNS); do \
+	  b=$${r%%.*}; c=$${r#*.}; echo "== $$b at $$c"; \
+	  signoff sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 -j 1 --out build/signoff/crossings/$$r \
+	    > build/crossings/$$r.log 2>&1; echo $$? > build/crossings/$$r.rc; \
+	done
+	@$(PYTHON) -m nerlock.crossings build/crossings --crossings "$(CROSS_ALL)" > build/crossings.md; rc=$$?; \
+	  cat build/crossings.md; exit $$rc
 
 test: $(VENV_STAMP) pytest signoff pending
 
