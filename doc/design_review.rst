@@ -122,9 +122,10 @@ a row says otherwise.
    * - **T4** Cell files opened with long derivations, port lists and
        how-to notes.
      - low
-     - Cells open with ``.subckt`` and benches with their title line. Labels
-       and size reasons stay, derivations move to the design notes. The
-       bias bank is typed out by nerlock/bank.py.
+     - Benches keep their title line and labels, and the amplifier cells and
+       the bias bank open with ``.subckt``. The bank is typed out by
+       nerlock/bank.py, its derivation moved to the design notes. The
+       section, buffer and capacitor cells still open with a header.
      - pytest test_bank (committed bank equals the generator's output).
        Bench figures at tt unchanged by the restyle.
    * - **T5** THD has 2.6 dB of margin before layout (-42.6 dB at
@@ -140,8 +141,9 @@ a row says otherwise.
        alone gave f0 11.56 kHz at ff, 1.62 V, 70 C with cap low.
      - medium
      - ``make crossings`` runs the block benches and the section's ac and
-       step benches at the crossings, outside CI.
-     - The crossings table in Nerlock crossings.
+       step benches at eight crossings, outside CI. Every row was met on
+       the first run.
+     - The results table in Nerlock crossings.
    * - **V1** Re-centring Q upward before the mismatch is cut breaks the
        high end. Q 4.31 at tt puts a slow_cold sample at Q 6.67.
      - high

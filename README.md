@@ -79,6 +79,7 @@ Tools the project needs on the machine: ngspice 45, the SKY130 kit under `$PDK_R
     make sim        # the main job: every bench at tt through `signoff sim`, then the results tables
                     # (make sim CORNER=slow_cold, make corners for the other corners)
     make test       # the tests: pytest, `signoff run` on each configuration in signoff/, the pending list
+    make crossings  # outside CI: block benches, ac and step at eight crossings, into build/crossings.md
 
 Python: `python3 -m pip install -r requirements.txt` (numpy, scipy, control, pytest,
 matplotlib). `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 into build/gmid
@@ -88,6 +89,7 @@ matplotlib). `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 into
 
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
 tone, loops, and the block benches ota, bias, buf); `nerlock/` Python (measure.py, the benches'
-measurement code; gmid.py); `signoff/` the configuration, the locked limits' copy and the
+measurement code; gmid.py; bank.py, which types out the bias bank; crossings.py, which tables
+the crossings runs); `signoff/` the configuration, the locked limits' copy and the
 pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `doc/` the
 design notes, the design review record and the plots.
