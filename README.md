@@ -61,14 +61,14 @@ wire loads; nothing is drawn or extracted yet). Mismatch rows: 30 fixed-seed sam
 | buffer_window (buf.gain_min, project row) | >= 0.9 | 0.9955 | 0.9958 | 0.9941 |
 | bank_compliance (bias.vmin_t1a_v, project row) | <= 0.3 V | 0.219 | 0.208 | 0.241 |
 
-![AC response at tt](docs/ac_tt.png) ![Full-supply steps at tt](docs/step_tt.png)
+![AC response at tt](doc/ac_tt.png) ![Full-supply steps at tt](doc/step_tt.png)
 
 (`make plots`, from the ac and step benches at tt, schematic.)
 
 Excess phase of A1/A2 at 10 kHz (loops bench): 0.81 / 0.86 / 0.74 deg. What is not met or not
 built is in `signoff/pending` (the model, the faults, the layout, the crossings, the stretch
-THD); the review of the plan and how each finding is covered is in `docs/review.md`, the
-design failures met on the way in `docs/design-notes.md`.
+THD). How each review finding is covered is in the Nerlock design review record, and the
+design failures met on the way are in the Nerlock design notes (both in `doc/`).
 
 ## Use
 
@@ -79,6 +79,7 @@ Tools the project needs on the machine: ngspice 45, the SKY130 kit under `$PDK_R
     make sim        # the main job: every bench at tt through `signoff sim`, then the results tables
                     # (make sim CORNER=slow_cold, make corners for the other corners)
     make test       # the tests: pytest, `signoff run` on each configuration in signoff/, the pending list
+    make crossings  # outside CI: block benches, ac and step at eight crossings, into build/crossings.md
 
 Python: `python3 -m pip install -r requirements.txt` (numpy, scipy, control, pytest,
 matplotlib). `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 into build/gmid
@@ -88,5 +89,7 @@ matplotlib). `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 into
 
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
 tone, loops, and the block benches ota, bias, buf); `nerlock/` Python (measure.py, the benches'
-measurement code; gmid.py); `signoff/` the configuration, the locked limits' copy and the
-pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `docs/`.
+measurement code; gmid.py; bank.py, which types out the bias bank; crossings.py, which tables
+the crossings runs); `signoff/` the configuration, the locked limits' copy and the
+pending list; `tests/` pytest with `tests/cases/` (the project's own inputs); `doc/` the
+design notes, the design review record and the plots.

@@ -109,3 +109,78 @@ k3 larger than k1, so alpha fell to ~0.56 (Q ~1.1): the section rang rail to rai
 product): A3's diffusor scaled with its current (W 3.29 on a 20 nA feed) so k3 = k1 and
 alpha = a = 0.875: a sustained cycle of 760 mV p-p at tt, 825 mV at fast_hot, 5.29 mV at
 slow_cold (step bench on a patched scratch copy), so the ringing row fails.
+
+## Benches
+
+The decks carry only labels, so we keep here what a reader needs to follow them. Each
+section bench feeds the section from a PTAT bench reference of 100 nA at 27 C, on its own
+supply source, through the 50 kOhm source into the 2 pF MIM load.
+
+| bench | stimulus and record | figures |
+|---|---|---|
+| ac | operating point, then AC from 50 Hz to 1 MHz; no data unless v3 sits at VCM | f0 where the phase of out/src crosses -90 deg, Q as \|H(f0)\|/\|H(100 Hz)\| |
+| step | power-up in 10 us, input VCM to 0 V at 1 ms, to VDD at 1.5 ms, back to VCM at 2 ms, then VCM to VDD at 6 ms, to 0 V at 6.5 ms, back at 7 ms (1 us edges) | ring_mv, the larger peak-to-peak of out over [3, 5] ms and [8, 10] ms, and the drift of v2, v3 in each window |
+| noise | .noise from 100 Hz to 100 kHz with the default solver (KLU breaks .noise) | vn_uv |
+| thd | AC finds f0 and \|H(f0)\|, then a sine at f0 from power-up, 2 ms of settling and 10 recorded cycles; the drive is rescaled up to six times until out is 100 mVpp within 0.5 % | thd_db, amp_in_mv |
+| supply | power-up, mean of I(vdd) over 3-4 ms | idd_ua |
+| tone | one run a tone from power-up, sine from 0.2 ms, whole periods after 2 ms (2 at 1 kHz, 10 at 10 kHz, 100 at 100 kHz) | gain_10k = A(10k)/A(1k), sel_db = 20 log10(A(10k)/A(100k)) |
+| loops | Tian probes in every loop (series voltage in run 1, shunt current in run 2), each loop on its own copy of bank and reference | pm_fwd_deg, pm_buf_deg, phi_a1_deg, phi_a2_deg |
+| ota | DC sweep of the differential input about VCM with both outputs held at VCM, then G at VCM 0.9-1.1 V from a 4 mV step | G, imax and VL = imax/G of each amplifier, VL1/VL3, a, alpha, the G deviations over VCM |
+| bias | tails held at 0.45 V and feeds at 1.0 V, then a DC sweep of t1a from 0 to 0.45 V | sink currents and ratios, idd_bank_na, vmin_t1a_v |
+| buf | DC sweep of VCM, the FVF loop by double injection, power-up and a 10 kHz tone of 100 mVpp | gain, gain_min, the window where gain >= 0.9, pm_deg, hd3_db, idd_ua |
+
+In the loops bench, A1's loop carries C1, a live A2 on C2 with the buffer and its load, A3
+biased with both inputs at VCM, and a second A3 whose input gate sits on v2. A live A3 would
+put the section's own damping into the loop and read about 14 deg (review R6). A2's loop
+carries C2, the buffer and an A3 input gate. Two more copies give the buffer's loop and the
+phase of A1's and A2's G at f0 (review R5).
+
+In the buffer bench an ideal 100 nA sink stands in for the bank, in this block bench only.
+The FVF loop is opened between x and g. A voltage injection alone reads T + Zx/Zg, and g is a
+gate of about 0.1 pF against Cx = 2 pF, so it reads only about 1.5 deg high. The bench prints
+it as pm_vinj_deg for a check. The only bilateral path is M2's Cgd to out, a low-impedance
+node, so the unilateral double-injection formula holds.
+
+## Bias bank
+
+The bank (nerlock_bias) is a wide-swing cascode mirror of 20 nA units. nerlock/bank.py types
+it out from a table of unit counts (`make bank`), and a pytest test holds the committed cell
+equal to that output. The bench's PTAT reference of 100 nA at 27 C flows into a
+diode-connected reference of five units, and every other port is a sink that copies the
+reference unit for unit, so each current ratio is a count of units.
+
+| port | current at tt | units | feeds |
+|---|---|---|---|
+| t1a, t1b | 100 nA each | 5 | tail sides of A1 |
+| t2a, t2b | 100 nA each | 5 | tail sides of A2 |
+| t3a, t3b | 80 nA each | 4 | tail sides of A3 |
+| r1, r2, r3 | 20 nA each | 1 | diffusor-replica feeds of A1, A2, A3 |
+| ib | 100 nA | 5 | buffer bias |
+
+A unit is a cascode nfet (W=2 L=4) over a string of seven nfet segments (W=0.42 L=18) in
+series, each device its own instance. The string is 126 um long because the tail sinks' noise
+asks for gm/ID of 8 or less at 20 nA, and the model bins stop at L = 20 um (D5). It reads
+7.6 /V saturated at tt and about 5.9 /V at the bank's V_DS. Its 53 um2 of gate give 265 um2
+per 100 nA side, about 0.55 % ratio sigma. The cascode runs at W/L 0.5 in weak inversion, so
+its V_DSsat is about 4 UT. L=4 keeps a sink at 0.45 V within 0.4 % of the reference, whose
+drain sits near 0.8 V (ratio_t1a 0.9962 at tt, bias bench).
+
+The cascode gate vc is made inside the bank. A feeder string with no cascode sits saturated
+on a pfet diode and carries a unit's saturated current Isat, about 1.14 times 20 nA at tt.
+An 8-unit pfet diode and a 7-unit mirror (W=1 L=10, about 2.9 nA a unit, long for the
+ratio's matching) put 7/8 of Isat into a diode-connected cascode replica over one more unit
+string. That string settles at the V_DS where a unit carries 7/8 of its saturated current,
+0.165 V at tt (bias bench, v_y_v). Every cascode runs at the same current density, so every
+bottom string sits at that V_DS, and the ratios hold their unit counts although the strings
+are just below saturation. A port needs that V_DS plus the cascode's 4 UT, and t1a holds its
+current within 1 % down to 0.219 V at tt (bias bench, vmin_t1a_v).
+
+The bank is not self-biased. With vc low the reference cascode is off, iref rises and the
+feeder lifts vc, so there is no zero-current state. The bank draws Isat + 7/8 Isat from vdd,
+42.7 nA at tt (bias bench, idd_bank_na). The iref node carries the gates of every string. On
+the first cut, with r3's half unit still in (about 14 pF on iref), t1a reached 99 % of its
+current 0.11 ms after a 10 us supply ramp at tt and 0.13 ms at ss, 0 C, 1.62 V (scratch
+transient). Since A3's replica feed was lowered to 20 nA, r3 is a single unit and the half
+unit of D6 is gone. The wire loads Cw_* are estimates, removed when the bank is drawn, and
+the strings' inner diffusions are abutted, so they get none. Changing the reference count
+scales every output by 5 over the new count.
