@@ -5,7 +5,8 @@
 #   make corners  every bench at slow_cold and fast_hot too (a longer, recorded sweep)
 #   make plots  doc/ac_tt.png and doc/step_tt.png from the tt runs (after make sim)
 #   make bank   cells/nerlock_bias.spice typed out by nerlock/bank.py
-#   make crossings  block benches, ac and step at the crossings, outside CI, into build/crossings.md
+#   make crossings  block benches, ac, step and thd at the crossings, outside CI, into build/crossings.md
+#   make attribution  mismatch of G and 1-alpha by device group at three corners (nerlock/attribute.py)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml
@@ -15,7 +16,7 @@ CORNER  ?= tt
 
 VENV_STAMP := $(VENV)/.installed
 
-.PHONY: venv gds build-dir sim corners crossings test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
+.PHONY: venv gds build-dir sim corners crossings attribution test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
 
 sim: $(VENV_STAMP) gds build-dir $(addprefix sim-,$(BENCHES))
 	@for b in $(BENCHES); do echo "== $$b ($(CORNER))"; cat build/signoff/nerlock.sim.$$b/spec/table.md; done
@@ -33,7 +34,7 @@ CROSS_ALL    := ss_1v62_0c ss_1v62_70c ff_1v62_70c ff_1v98_0c \
                 ss_1v62_0c_rclow ss_1v98_0c_rclow ff_1v62_70c_rchigh ff_1v98_70c_rchigh
 CROSS_STEP   := ss_1v62_0c ss_1v62_70c ff_1v62_70c ff_1v98_0c ss_1v62_0c_rclow ff_1v62_70c_rchigh
 CROSS_RUNS   := $(foreach b,ac buf bias,$(addprefix $(b).,$(CROSS_ALL))) $(addprefix step.,$(CROSS_STEP)) \
-                $(addprefix ota.,$(CROSS_ALL))
+                $(addprefix thd.,$(CROSS_STEP)) $(addprefix ota.,$(CROSS_ALL))
 
 crossings: $(VENV_STAMP) gds build-dir
 	@rm -rf build/crossings && mkdir -p build/crossings
@@ -44,6 +45,16 @@ crossings: $(VENV_STAMP) gds build-dir
 	done
 	@$(PYTHON) -m nerlock.crossings build/crossings --crossings "$(CROSS_ALL)" > build/crossings.md; rc=$$?; \
 	  cat build/crossings.md; exit $$rc
+
+# mismatch attribution of G and 1-alpha by device group, on the schematic, at the three corners
+attribution: $(VENV_STAMP) build-dir
+	@mkdir -p build/attribution
+	@for c in tt slow_cold fast_hot; do \
+	  NERLOCK_JOBS=4 signoff sim $(CROSS_CONFIG) mismatch --corner $$c --samples 0 --schematic \
+	    --out build/signoff/attribution/$$c > build/attribution/$$c.log 2>&1 || { cat build/attribution/$$c.log; exit 1; }; \
+	  cp build/signoff/attribution/$$c/spec/mismatch/$$c/command.log build/attribution/$$c.txt; \
+	done
+	@$(PYTHON) -m nerlock.attribute --table build/attribution/tt.txt build/attribution/slow_cold.txt build/attribution/fast_hot.txt
 
 test: $(VENV_STAMP) pytest gds signoff pending
 

@@ -1,6 +1,5 @@
 Nerlock ota: linear range, saturation current and G of A1/A2 (fwd) and A3 (fb); G against VCM
 .include cells/nerlock.spice
-.param vcm=1.0
 vdd vdd 0 {vdd}
 
 * bank, unused outputs held where the section holds them
@@ -11,15 +10,16 @@ vtt tterm 0 0.45
 xb iref t1a t1b tterm tterm t3a t3b r1 rterm r3 rterm vdd 0 nerlock_bias
 
 * differential input about VCM
+vcm cm 0 1.0
 vid vid 0 0
-bp p 0 v={vcm} + v(vid)/2
-bn n 0 v={vcm} - v(vid)/2
+bp p 0 v=v(cm) + v(vid)/2
+bn n 0 v=v(cm) - v(vid)/2
 
 * A1/A2 and A3, outputs held at VCM
 xf p n of t1a t1b r1 vdd 0 nerlock_ota_fwd
-vof of 0 {vcm}
+vof of cm 0
 xr p n or t3a t3b r3 vdd 0 nerlock_ota_fb
-vor or 0 {vcm}
+vor or cm 0
 
 .control
 set num_threads=1
@@ -27,22 +27,21 @@ set wr_singlescale
 set wr_vecnames
 
 * output currents over the differential sweep
-dc vid -0.8 0.8 0.002
+dc vid -0.8 0.8 0.004
 let vid = v(vid)
 let iout = i(vof)
 wrdata ota_fwd.txt vid iout
 let iout = i(vor)
 wrdata ota_fb.txt vid iout
 
-* G against VCM, from +/-2 mV
+* G against VCM, from +/-2 mV; VCM is a source, so no reset reloads the models
 setplot const
 let gf = vector(5)
 let gr = vector(5)
 let vc = vector(5)
 let k = 0
 foreach vv 0.9 0.95 1.0 1.05 1.1
-  alterparam vcm = $vv
-  reset
+  alter vcm dc = $vv
   dc vid -0.002 0.002 0.004
   let sf = (i(vof)[1] - i(vof)[0])/0.004
   let sr = (i(vor)[1] - i(vor)[0])/0.004

@@ -177,7 +177,46 @@ def attribute(devices, results):
     return table, alpha
 
 
+def read_figures(path):
+    """Printed figures {name: value} of one attribution run; every line must parse."""
+    figures = {}
+    for line in open(path):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        if not equals:
+            raise ValueError(f"{path}: unparsed line: {line.strip()}")
+        figures[name.strip()] = float(value)
+    for name in ("sigma_g_fwd_pct", "sigma_g_fb_pct", "sigma_one_minus_alpha", "sigma_f0_pct"):
+        if name not in figures:
+            raise ValueError(f"{path}: {name} missing")
+    return figures
+
+
+def markdown_table(paths):
+    """Markdown table: each group's share of sigma(G) and sigma(1-alpha), one column pair a run."""
+    runs = [read_figures(p) for p in paths]
+    names = [os.path.splitext(os.path.basename(p))[0] for p in paths]
+    keys = [k[len("s1ma_"):] for k in runs[0] if k.startswith("s1ma_")]
+    lines = ["| group | " + " | ".join(f"{n}: sigma G (%) | {n}: sigma(1-alpha)" for n in names) + " |",
+             "|---|" + "---|---|" * len(runs)]
+    for key in keys:
+        cells = []
+        for run in runs:
+            g = max(run.get(f"sg_fwd_{key}_pct", 0.0), run.get(f"sg_fb_{key}_pct", 0.0))
+            cells += [f"{g:.2f}", f"{run[f's1ma_{key}']:.4f}"]
+        lines.append(f"| {key.replace('_', ' ')} | " + " | ".join(cells) + " |")
+    for label, name, digits in (("total, G of A1/A2", "sigma_g_fwd_pct", 2), ("total, G of A3", "sigma_g_fb_pct", 2)):
+        lines.append(f"| {label} | " + " | ".join(f"{r[name]:.{digits}f} | " for r in runs) + " |")
+    lines.append("| total, 1-alpha | " + " | ".join(f" | {r['sigma_one_minus_alpha']:.4f}" for r in runs) + " |")
+    lines.append("| total, f0 (%) | " + " | ".join(f"{r['sigma_f0_pct']:.2f} | " for r in runs) + " |")
+    return "\n".join(lines)
+
+
 def main():
+    if sys.argv[1:2] == ["--table"]:
+        print(markdown_table(sys.argv[2:]))
+        return 0
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     workdir = os.environ.get("SIGNOFF_DIR", ".")
