@@ -103,11 +103,14 @@ a row says otherwise.
    * - **T1** Q and f0 have no mismatch margin at the extreme corners. At
        fast_hot one of 30 samples reads Q 2.785 and f0 reaches 12.24 kHz.
      - high
-     - Cut sigma(1 - alpha) to 0.0105 at tt, 0.0115 at slow_cold and 0.009
-       at fast_hot, and sigma(f0)/f0 to 1.2 %. Mismatch is attributed by
-       device group first, then area is added where it counts.
-     - Rows q, f0 and ringing with 30 samples at slow_cold and fast_hot
-       (project rows in the sign-off configuration).
+     - Mismatch attributed by device group (design note D13), then area
+       added to the diffusors, replicas, replica feeds and pfet loads of all
+       three amplifiers at the same currents. sigma(1 - alpha) is 0.0097,
+       0.0107 and 0.0085 (tt, slow_cold, fast_hot) against 0.0105, 0.0115
+       and 0.009, and sigma(f0)/f0 at most 0.99 %.
+     - Project rows q_mismatch_corners, f0_mismatch and
+       ringing_mismatch_corners (30 samples at the extreme corners, f0 at
+       all three) on the extracted core. ``make attribution``.
    * - **T2** ``make sim`` fails on a fresh machine. With an empty HOME and
        a python3 without scipy the first post step stops.
      - medium
@@ -125,45 +128,52 @@ a row says otherwise.
      - Benches keep their title line and labels, and the amplifier cells and
        the bias bank open with ``.subckt``. The bank is typed out by
        nerlock/bank.py, its derivation moved to the design notes. The
-       section, buffer and capacitor cells still open with a header.
+       section, buffer and capacitor cells open with ``.subckt`` too, and
+       the amplifiers' derivation is in the design notes.
      - pytest test_bank (committed bank equals the generator's output).
        Bench figures at tt unchanged by the restyle.
    * - **T5** THD has 2.6 dB of margin before layout (-42.6 dB at
        slow_cold), and the -50 dB stretch is missed by 5-7 dB at every
        corner.
      - medium
-     - Set A1/A2's degeneration where the diffusors' expansion cancels the
-       pair's compression, or widen A3's range with a held under 0.6. The
-       aim is -46 dB at every corner.
-     - Row thd at every corner and at the crossings (the crossings target
-       does not run the thd bench yet).
+     - A3 set near the pair's cubic-free degeneration with a at 0.375
+       (design note D16). HD3 fell by about 1 dB, but HD2 now limits:
+       -43.2, -43.9 and -41.9 dB on the extracted core (tt, slow_cold,
+       fast_hot). The -46 dB aim and the stretch row stay open.
+     - Row thd at every corner. ``make crossings`` runs the thd bench at
+       six crossings.
    * - **T6** The crossings were never run. Scratch runs of the ac bench
        alone gave f0 11.56 kHz at ff, 1.62 V, 70 C with cap low.
      - medium
      - ``make crossings`` runs the block benches and the section's ac and
-       step benches at eight crossings, outside CI. Every row was met on
-       the first run.
+       step benches at eight crossings, outside CI, and the thd bench at
+       six of them. Rerun on the extracted core after the mismatch cut.
      - The results table in Nerlock crossings.
    * - **V1** Re-centring Q upward before the mismatch is cut breaks the
        high end. Q 4.31 at tt puts a slow_cold sample at Q 6.67.
      - high
-     - Cut sigma first, then centre 1/Q midway between the slow_cold and
-       fast_hot spreads (about Q 4.1 at tt). Q and f0 are trimmed together.
+     - Sigma cut first (T1), then Q and f0 trimmed together on the
+       extracted core with A1/A2's and A3's diffusor widths: Q 3.86 and
+       f0 9.82 kHz at tt, the 30-sample 1/Q spreads 0.053 inside the row's
+       upper end at slow_cold and 0.037 inside its lower end at fast_hot.
      - Rows q, f0 and ringing with 30 samples at slow_cold and fast_hot.
    * - **V2** Diffusor and replica area alone leaves a floor. Four times
        the area cuts sigma of A1/A2's G only from 2.91 % to 1.96 %, the
        rest coming from the pfet loads and the replica-feed pfets.
      - high
-     - Grow the replica-feed mirror (series-stacked L) and the pfet loads
-       to about 2.5 times their area, then retrim alpha for the new excess
-       phase.
-     - ota bench with 30 samples at three corners. Mismatch attribution
-       table in the design notes.
+     - Replica-feed pfets as two series W=4 L=20 segments (4 times the
+       area), pfet loads at twice their area, diffusors and replicas at 4
+       times, then alpha retrimmed. sigma of A1/A2's G 1.27, 1.39 and
+       1.12 % from 30 samples (tt, slow_cold, fast_hot); the excess phase
+       is 0.71 deg at tt.
+     - Per-cell G benches with 30 samples at three corners on the
+       extracted cells (design note D13). Mismatch attribution table in
+       the design notes. loops bench phi at every corner.
    * - **V3** More current at the same device sizes buys no matching, and
        it costs the pfet loads about 25 mV of V_SG a doubling while M1A has
        only 0.226 V of V_DS at slow_cold.
      - medium
-     - Scale area with current (N copies of each device keep the current
-       density and headroom), or add area only where V2 says.
-     - ota bench with 30 samples at three corners. Mismatch attribution
-       table in the design notes.
+     - Area added only where V2 and the attribution say, with every current
+       kept, so headroom is unchanged.
+     - Per-cell G benches with 30 samples at three corners. ota bench rows
+       vcm_window_fwd and vcm_window_fb at slow_cold.

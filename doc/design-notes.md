@@ -3,7 +3,7 @@
 Each design failure met on the way, with its cause and its fix. Figures name the run that
 made them (`signoff sim signoff/nerlock.toml BENCH --corner C`, schematic, unless said).
 
-## D1. One diffusor with joined replicas saturates far below the tail current (second review, case 1)
+## D1. One diffusor with joined replicas saturates far below the tail current (review S1)
 
 Cause: with the diffusor's gate held one replica V_GS above the lower source (two diode
 replicas, gates joined, fed at a fixed current), the diffusor's current saturates at 2*I_F,
@@ -51,7 +51,8 @@ cost about 1060 um2 a side. Fix (kept): 20 nA unit, with a half unit (two string
 under a W=2 L=8 cascode of the same current density) for r3's 30 nA.
 A first half unit under a full-width W=2 L=4 cascode gave 0.557 of a unit (r3 31.2 nA, +3.9%):
 the half-density cascode's lower V_GS raised its string's drain voltage. The same-density
-cascode gives 30.20 nA (+0.7%) at all three corners (bias bench).
+cascode gives 30.20 nA (+0.7%) at all three corners (bias bench). The half unit went with
+the first cut: A3's replica feed is now 20 nA, one unit (D16).
 
 ## D7. A1/A2's sinh degeneration expands G with amplitude, so Q falls with amplitude
 
@@ -109,6 +110,140 @@ k3 larger than k1, so alpha fell to ~0.56 (Q ~1.1): the section rang rail to rai
 product): A3's diffusor scaled with its current (W 3.29 on a 20 nA feed) so k3 = k1 and
 alpha = a = 0.875: a sustained cycle of 760 mV p-p at tt, 825 mV at fast_hot, 5.29 mV at
 slow_cold (step bench on a patched scratch copy), so the ringing row fails.
+
+## D13. The first cut had no mismatch margin at the extreme corners (review T1, V1-V3)
+
+Seen: 30 samples of the ac bench gave sigma(1-alpha) 0.0157 at tt, 0.0177 at slow_cold and
+0.0138 at fast_hot, and one fast_hot sample read Q 2.785. Cause, from the attribution below:
+A1/A2's G carried 2.5-2.7 % of sigma, about two thirds of it from the diffusors, their
+replicas and the replica-feed pfets (7.5, 8 and 40 um2 devices in weak inversion), and the
+rest from the 120 um2 pfet loads. Current alone buys nothing (V3), and area on the diffusor
+group alone stops near 0.7 times (V2).
+
+Fix: area on every group that the attribution names, with the currents and so the supply,
+the capacitors and the bank unchanged. Diffusors and replicas went from L=4 to L=8 at twice
+the width (4 times the area), each replica-feed pfet became two W=4 L=20 segments in series
+(4 times the area at the same W/L), and the pfet loads went from 30/4 to 42/5.6 (twice the
+area at the same W/L). A3 got the same loads, diffusors and feeds. After the cut we centred
+Q and f0 together on the extracted core (D14).
+
+The attribution (`make attribution`, nerlock/attribute.py) moves each device's threshold by
++/-1 mV with ngspice's alter on delvto, reads the change of A1/A2's and A3's G, and weights
+it by the kit's Pelgrom sigma of that device (3.356 mV um for nfet_01v8 with the kit's
+geometry factor, 5.856 mV um for pfet_01v8). A1 and A2 count as independent copies, and the
+bank's reference and cascode bias are shared by all three. It runs on the schematic so the
+device names survive. On the first cut it read sigma(1-alpha) 0.0174 / 0.0192 / 0.0150
+(tt / slow_cold / fast_hot), about 10 % above the 30-sample figures.
+
+| group | first cut, sigma G (%) | final, sigma G (%) | first cut, sigma(1-alpha) | final, sigma(1-alpha) |
+|---|---|---|---|---|
+| A1/A2 diffusors | 1.78 | 0.84 | 0.0111 | 0.0053 |
+| A1/A2 replica feeds | 1.16 | 0.56 | 0.0072 | 0.0035 |
+| A1/A2 replicas | 0.98 | 0.46 | 0.0061 | 0.0029 |
+| A1/A2 pfet loads | 0.65 | 0.46 | 0.0041 | 0.0029 |
+| A3 pfet loads | 0.65 | 0.46 | 0.0057 | 0.0041 |
+| A3 replicas | 0.43 | 0.29 | 0.0038 | 0.0026 |
+| A3 diffusors | 0.43 | 0.28 | 0.0038 | 0.0025 |
+| A3 replica feeds | 0.26 | 0.15 | 0.0023 | 0.0013 |
+| bank, A1/A2 feed sink | 0.31 | 0.31 | 0.0019 | 0.0019 |
+| bank, A3 tails | 0.19 | 0.13 | 0.0016 | 0.0012 |
+| total, G of A1/A2 | 2.46 | 1.26 | | |
+| total, G of A3 | 0.97 | 0.68 | | |
+| total, 1-alpha | | | 0.0174 | 0.0097 |
+
+All at tt. The input pairs, the bank's reference, its cascode bias and A1/A2's tail units
+each add less than 0.001. At the other corners the final design reads sigma(1-alpha) 0.0107
+at slow_cold and 0.0085 at fast_hot, and sigma_f0/f0 0.99 % and 0.80 % (0.90 % at tt). The
+first cut read 0.0192 and 0.0150, and 1.91 % and 1.53 %. First cut:
+`signoff sim signoff/nerlock.toml mismatch --corner C` at commit 1e4c19e with the attribution
+bench added. Final: `make attribution` at commit 0999b4d.
+
+The 30-sample runs on the extracted core agree. The per-cell G benches
+(`signoff sim signoff/nerlock_ota_fwd.toml ota_fwd --corner C --samples 30`, and ota_fb) give
+sigma G 1.27 / 1.39 / 1.12 % for A1/A2 and 0.67 / 0.72 / 0.61 % for A3 (tt / slow_cold /
+fast_hot). The section's ac bench with 30 samples gives the results in the README.
+
+## D14. A wider A1/A2 diffusor raises G1, not Q
+
+After the cut, Q at tt was 3.30 on the schematic: alpha fell from 0.862 to 0.849 (the new
+diffusor and replica lengths) and the larger loads moved the excess phase. The first trim
+widened A1/A2's diffusor to lower G1, and Q fell to 3.20 while f0 rose 1.8 %. A wider
+diffusor carries more I_F, which lowers the degeneration and raises G1. Fix: A1/A2's
+diffusor narrower (3.73 um) and A3's diffusors wider (4.2 um). Q is 3.86 and f0 9.82 kHz at
+tt on the extracted core (ac bench at commit 0999b4d). The 30-sample spread of 1/Q then
+leaves 0.053 to the row's upper Q end at slow_cold and 0.037 to its lower end at fast_hot.
+
+## D15. The plain-section fault stopped applying once A3 was drawn
+
+Cause: the patch edited A3's netlist, but with A3 drawn every bench simulates its extracted
+layout, and the patch no longer matched the restyled cell. Fix (in the patch): A3's size
+table in layout/core.py, its netlist and the bank generator's A3 tail count change together,
+and the fault's build step types the bank out again and draws A3 again. With A3 at A1's
+degeneration (k3 = k1, one diffusor W=6.53 over three replicas) and 140 nA a side, alpha = a
+= 0.875, and the ringing row fails at every corner (823 mV at fast_hot, from
+`signoff run signoff/nerlock.toml --only faults`).
+
+## D16. A3 at the cubic-free degeneration cut HD3 but left HD2
+
+The first cut's A3 (c = 0.83, I_F 30 nA) compressed while A1/A2 expanded (D7), and both
+moved alpha the same way with amplitude. We lowered A3's replica feed to 20 nA (one bank
+unit, the half unit gone) and set c near 1.5, where the pair's cubic term cancels. HD3 at tt
+went from -45.7 to -46.6 dB, but HD2 rose to -45.8 dB, and it grows with temperature. THD on
+the extracted core is -43.2 dB at tt, -43.9 dB at slow_cold and -41.9 dB at fast_hot (HD2
+-43.0 dB). HD2 needs an even-order source in A1/A2 (single-ended mirror output, the pairs'
+body effect with the swinging common mode). Tying the pairs' bulks to their sources in a
+scratch copy lowered HD2 by about 4 dB, but it also moved Q, so it does not isolate the
+cause. The thd row holds at every corner. The stretch row and the -46 dB aim stay open
+(signoff/pending).
+
+## D17. signoff's ngspice init makes fine DC sweeps slow
+
+The ota bench took 2.5 minutes a corner. signoff's .spiceinit sets ngbehavior=hsa, under
+which every point of the bench's 2 mV differential sweep fell back to gmin stepping. The
+same deck ran in 5 s without that line and in 73 s with it, and raising itl1 and itl2 removed
+the gmin stepping without saving time. Fix: the sweep runs at 4 mV steps (G, imax and a
+agree with the 2 mV sweep within 0.02 %), and VCM is a source, so the VCM loop needs no
+reset. The bench takes about 1.5 minutes a corner.
+
+## D18. Magic counts met4 over a MIM's capm as met4 over the met3 plate
+
+The capacitor pair's first layout covered each unit with a full met4 plate. Magic's
+extraction gave about 407 fF from each top plate to the vss plate, and C1 at slow_cold read
+9.44 pF. Fix: each unit's met4 covers only a small contact of via3 at its wired side. The
+wiring is now 56.5 fF a top plate to vss plus 12 fF to the substrate, and C1 = C2 on the
+extracted array (signoff/nerlock_cpair.toml, cap bench).
+
+## Amplifiers
+
+A1, A2 (nerlock_ota_fwd) and A3 (nerlock_ota_fb) are one circuit with two sizings. Each is a
+split-tail nfet pair whose sources ta and tb sit on their own bank sinks. Two antiparallel
+weak-inversion diffusors between the sources degenerate the pair. Each diffusor's gate is
+held by its own diode replica on one source, fed from a pfet mirror of the bank's ir sink, so
+the degeneration costs no DC drop and uses no resistor. The pair MDA, MDB conducts
+2 I_F sinh(dVs/UT), with I_F = (S_d/S_r) I_rep, so its conductance at balance is 2 I_F/UT and
+it does not saturate (D1). The output current I(M1A) - I(M1B) leaves through the pfet mirror.
+
+| | A1, A2 | A3 |
+|---|---|---|
+| pair side current I0 | 80 nA | 60 nA |
+| replica feed I_rep | 20 nA | 20 nA |
+| S_d/S_r | 3.73/12 = 0.31 (one diffusor, three replicas a side) | 8.4/8 = 1.05 (two and two) |
+| I_F | 6.2 nA | 21 nA |
+| c = I0/(2 I_F) | 6.4 | 1.43 |
+| G at tt | 0.5425 uS | 0.948 uS |
+| largest output current | 159 nA | 120 nA |
+| linear range VL = imax/G | 294 mV | 126 mV |
+
+Figures from `signoff sim signoff/nerlock.toml ota --corner tt` at commit 0999b4d (drawn cells
+extracted). They give VL1/VL3 = 2.33, a = 0.375 and alpha = G3/(2 G1) = 0.874 before the
+excess phase and the output conductances.
+
+In weak inversion the pair and the diffusors give kappa v/UT = 2 atanh(x) + asinh(c x), with
+x the output current over 2 I0. The cubic term of that series is 2/3 - c^3/6, so a pair
+degenerated at c = 1.59 has no third-order term. A3 sits near it (c = 1.43), while A1 and A2
+must keep c large for the linear-range ratio that holds a below 0.6. The diffusor widths are
+the trims: a wider A1/A2 diffusor raises I_F, lowers the degeneration and raises G1 and f0;
+a wider A3 diffusor raises G3 and Q.
 
 ## Benches
 
