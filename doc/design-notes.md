@@ -193,7 +193,10 @@ the extracted core is -43.2 dB at tt, -43.9 dB at slow_cold and -41.9 dB at fast
 -43.0 dB). HD2 needs an even-order source in A1/A2 (single-ended mirror output, the pairs'
 body effect with the swinging common mode). Tying the pairs' bulks to their sources in a
 scratch copy lowered HD2 by about 4 dB, but it also moved Q, so it does not isolate the
-cause. The thd row holds at every corner. The stretch row and the -46 dB aim stay open
+cause. A scratch thd bench that also recorded v2, v3 and vin at fast_hot found HD2 made at
+v2: -41.6 dB of v2's 68 mV (0.57 mV), against 0.35 mV at v3, which is about what A2 passes
+from v2 at 2 f0. The buffer adds nothing (buf bench, HD2 -80 dB at 100 mVpp, fast_hot), so
+A1 or A3, both of which drive v2, make it. The thd row holds at every corner. The stretch row and the -46 dB aim stay open
 (signoff/pending).
 
 ## D17. signoff's ngspice init makes fine DC sweeps slow
