@@ -196,7 +196,16 @@ scratch copy lowered HD2 by about 4 dB, but it also moved Q, so it does not isol
 cause. A scratch thd bench that also recorded v2, v3 and vin at fast_hot found HD2 made at
 v2: -41.6 dB of v2's 68 mV (0.57 mV), against 0.35 mV at v3, which is about what A2 passes
 from v2 at 2 f0. The buffer adds nothing (buf bench, HD2 -80 dB at 100 mVpp, fast_hot), so
-A1 or A3, both of which drive v2, make it. The thd row holds at every corner. The stretch row and the -46 dB aim stay open
+A1 or A3, both of which drive v2, make it. A scratch block deck drove A1 and A3 with the
+section's waveforms at f0 (v3 at 0 deg, v2 = v3 (1 + j), vin = 0.25 j v3, 50 mV of v3) and
+held each output at v2. At fast_hot A1 put 0.38 nA at 2 f0 into v2 and A3 0.23 nA; at
+slow_cold 0.53 and 0.41 nA, although the section's HD2 is 6.6 dB lower there, so the phases
+of the amplifiers' 2 f0 currents decide how they add. A1's HD2 did not change with its output
+held at 1.0 V, and fell to 0.16 nA when the same differential drive came with no common
+mode. About half of it is the pair's body effect under the swinging common mode, and the
+rest the single-ended output path. The next step is each pair's bulk on its own source
+(an isolated p-well per side in a deep n-well, as the buffer's follower needs), which moves
+kappa and so every G, and asks for new sizes and a new layout. The thd row holds at every corner. The stretch row and the -46 dB aim stay open
 (signoff/pending).
 
 ## D17. signoff's ngspice init makes fine DC sweeps slow
