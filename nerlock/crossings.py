@@ -63,8 +63,11 @@ def revision():
 
 def table(runs, order, columns):
     out, failed, missed = [], [], []
+    # every bench found is tabled, the listed ones first; a listed bench with no run fails
+    order = list(order) + sorted(b for b in runs if b not in order)
     for bench in order:
         if bench not in runs:
+            failed.append(f"{bench}: no run at any crossing")
             continue
         crossings = [c for c in columns if c in runs[bench]]
         crossings += [c for c in runs[bench] if c not in crossings]
@@ -98,7 +101,7 @@ def table(runs, order, columns):
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("folder", help="build/crossings, one BENCH.CROSSING.log and .rc a run")
-    p.add_argument("--benches", default="ota,bias,buf,ac,step")
+    p.add_argument("--benches", default="ota,bias,buf,ac,step,thd")
     p.add_argument("--crossings", default="", help="column order, spaces between names")
     a = p.parse_args(argv)
     try:
@@ -109,7 +112,8 @@ def main(argv=None):
 
     body, failed, missed = table(runs, a.benches.split(","), a.crossings.split())
     head = ["# Nerlock crossings", "",
-            f"`make crossings` on {revision()}, schematic, no mismatch "
+            f"`make crossings` on {revision()}, drawn cells extracted, bank and buffer schematic, "
+            "no mismatch "
             "(`signoff sim signoff/crossings/nerlock_crossings.toml BENCH --corner C --samples 0`).", ""]
     summary = ["## Runs that failed", ""] + ([f"- {f}" for f in failed] or ["none"]) + [""]
     summary += ["## Rows missed", ""] + ([f"- {m}" for m in missed] or ["none"]) + [""]

@@ -15,7 +15,7 @@ def write(folder, name, text, rc):
 
 def test_figures_and_missed_row(tmp_path, capsys):
     write(tmp_path, "ac.ss_1v62_0c", LOG, 0)
-    assert crossings.main([str(tmp_path)]) == 0
+    assert crossings.main([str(tmp_path), "--benches", "ac"]) == 0
     out = capsys.readouterr().out
     assert "| f0_khz | 8.1 |" in out
     assert "**missed: q**" in out
@@ -39,3 +39,18 @@ def test_run_without_figures_or_rc_fails(tmp_path):
 
 def test_empty_folder_fails(tmp_path):
     assert crossings.main([str(tmp_path)]) == 1
+
+
+def test_unlisted_bench_is_tabled(tmp_path, capsys):
+    write(tmp_path, "ac.ss_1v62_0c", LOG, 0)
+    write(tmp_path, "thd.ss_1v62_0c", "thd ss_1v62_0c: thd_db=-43.5\n", 0)
+    assert crossings.main([str(tmp_path), "--benches", "ac"]) == 0
+    out = capsys.readouterr().out
+    assert "## thd" in out
+    assert "| thd_db | -43.5 |" in out
+
+
+def test_listed_bench_without_runs_fails(tmp_path, capsys):
+    write(tmp_path, "ac.ss_1v62_0c", LOG, 0)
+    assert crossings.main([str(tmp_path), "--benches", "ac,thd"]) == 1
+    assert "thd: no run at any crossing" in capsys.readouterr().out

@@ -72,7 +72,7 @@ LVS match, G or C within its band at three corners). Mismatch rows take 30 fixed
 Excess phase of A1/A2 at f0 (loops bench, same run): 0.71 / 0.74 / 0.63 deg. The mismatch of
 G and 1-alpha by device group (`make attribution`) and the 30-sample G spreads of the drawn
 amplifiers are in design note D13. At the crossings of the specification's ranges every block
-works and every row is met (Nerlock crossings, `doc/crossings.md`).
+works and every binding and project row is met (Nerlock crossings, `doc/crossings.md`).
 
 ![AC response at tt](doc/ac_tt.png) ![Full-supply steps at tt](doc/step_tt.png)
 
