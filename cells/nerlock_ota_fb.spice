@@ -14,7 +14,7 @@ XMRB1 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMRB2 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * antiparallel diffusors
-XMDA1 ta ga tb vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ S_d = S_r: I_F 20 nA, k3 ~0.75 where the pair's cubic term nearly cancels
+XMDA1 ta ga tb vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ S_d/S_r 1.05: I_F 21 nA, c 1.43, near the pair's cubic-free 1.59; W trims G3 and Q
 XMDA2 ta ga tb vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMDB1 tb gb ta vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMDB2 tb gb ta vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98

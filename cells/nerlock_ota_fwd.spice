@@ -16,7 +16,7 @@ XMRB2 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 XMRB3 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * antiparallel diffusors
-XMDA ta ga tb vss sky130_fd_pr__nfet_01v8 W=3.73 L=8 ad=1.08 as=1.08 pd=8.04 ps=8.04  $ S_d/S_r 0.31 sets k ~2.8; W is the Q trim; 30 um2 for I_F's mismatch
+XMDA ta ga tb vss sky130_fd_pr__nfet_01v8 W=3.73 L=8 ad=1.08 as=1.08 pd=8.04 ps=8.04  $ S_d/S_r 0.31: I_F 6.2 nA, c = I0/(2 I_F) 6.4 for VL 294 mV; W trims G1 and f0; 30 um2 for I_F's mismatch
 XMDB tb gb ta vss sky130_fd_pr__nfet_01v8 W=3.73 L=8 ad=1.08 as=1.08 pd=8.04 ps=8.04
 
 * replica feeds, mirror 1:1:1 of ir
