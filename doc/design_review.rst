@@ -57,7 +57,9 @@ a row says otherwise.
      - The excess phase is designed into alpha with a spread under 0.3 deg
        over the corners. The model is to use complex G.
      - loops bench prints phi_a1_deg and phi_a2_deg at every corner. Row
-       model_q (pending, the model is not built).
+       model_q at every corner: the model (nerlock/model.py) takes each
+       amplifier's complex G, g_o and input admittances at 10 kHz from
+       block simulations and reads Q within 2.6 % of the section's.
    * - **R6** With A3 live, A1's opened loop holds the section's own
        damping and reads about 14 deg, so stability_forward fails at every
        corner.

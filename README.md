@@ -62,9 +62,10 @@ LVS match, G or C within its band at three corners). Mismatch rows take 30 fixed
 | function (tone.sel_db) | >= 40 dB | 49.7 | 47.8 | 45.3 |
 | stability_forward (loops.pm_fwd_deg) | >= 60 deg | 90.1 | 90.2 | 90.0 |
 | stability_buffer (loops.pm_buf_deg) | >= 60 deg | 71.2 | 71.3 | 71.4 |
-| model_q (model.q_err_pct) | <= 15 % | not built (pending) | | |
+| model_q (model.q_err_pct) | <= 15 % | 2.24 | 1.65 | 2.55 |
 | thd_stretch (stretch) | <= -50 dB | -43.2 | -43.9 | -41.9 (missed) |
-| dynamic_range (stretch, model) | >= 50 dB | not built | | |
+| dynamic_range (stretch, model) | >= 50 dB | 46.4 | 46.2 | 46.8 (missed) |
+| model_q_range (model.q, project row) | 2.8-6.5 | 3.949 | 4.107 | 3.668 |
 | slew_ratio (ota.a, project row) | <= 0.6 | 0.375 | 0.375 | 0.375 |
 | vcm_window_fwd, vcm_window_fb (project rows) | <= 2 % | 0.58, 0.08 | 0.77, 0.33 | 0.50, 0.05 |
 | buffer_window (buf.gain_min, project row) | >= 0.9 | 0.9955 | 0.9958 | 0.9941 |
@@ -75,12 +76,19 @@ G and 1-alpha by device group (`make attribution`) and the 30-sample G spreads o
 amplifiers are in design note D13. At the crossings of the specification's ranges every block
 works and every binding and project row is met (Nerlock crossings, `doc/crossings.md`).
 
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, must fail
+their rows in the same run: the plain section (A3 with A1's degeneration and a = 0.875) fails
+ringing, one bank unit too many under A3's tail moves the model's Q out of model_q_range, and a
+capacitor unit moved 0.3 um fails the pair's DRC.
+
 ![AC response at tt](doc/ac_tt.png) ![Full-supply steps at tt](doc/step_tt.png)
 
 (`make plots`, from the ac and step benches at tt on the extracted core.)
 
-What is not met or not built is in `signoff/pending`: the model and its rows, the bank-ratio
-fault, the stretch THD, the buffer's deep n-well and the datasheet. How each review finding is
+What is not met or not built is in `signoff/pending`: the two stretch rows and the buffer's
+deep n-well. The model (nerlock/model.py, the `model` bench) and its comparison with the
+transistor benches are in the Nerlock design notes, section Model, and the datasheet is
+`DATASHEET.md`. How each review finding is
 covered is in the Nerlock design review record, and the design failures met on the way are in
 the Nerlock design notes (both in `doc/`).
 
@@ -98,6 +106,8 @@ the pending list.
     make gds          # layout/core.py draws A1/A2, A3 and the capacitor pair into build/gds
     make crossings    # outside CI: block benches, ac, step and thd at the crossings
     make attribution  # outside CI: mismatch of G and 1-alpha by device group, three corners
+    make record       # outside CI: THD against amplitude, 300 mismatch samples, AC at three
+                      # corners, into doc/record.md; then make plots for the datasheet curves
 
 Both main commands build their own Python environment in build/venv from `requirements.txt`
 (numpy, scipy, control, pytest, matplotlib, gdstk); the benches' post steps and the layout
@@ -110,8 +120,10 @@ script use it. `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 in
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
 tone, loops, the block benches ota, bias, buf, and the drawn cells' own benches ota_fwd,
 ota_fb, cap); `layout/` the gdstk script of the drawn core and the PNG generator; `nerlock/`
-Python (measure.py, the benches' measurement code; gmid.py; bank.py, which types out the bias
-bank; attribute.py, the mismatch attribution; crossings.py, which tables the crossings runs);
+Python (measure.py, the benches' measurement code; model.py, the section's model and the
+`model` bench; gmid.py; bank.py, which types out the bias bank; attribute.py, the mismatch
+attribution; crossings.py, which tables the crossings runs; record.py, the long records;
+plots.py, the datasheet's curves);
 `signoff/` the configurations, the locked limits' copy and the pending list; `tests/` pytest
 with `tests/cases/` (the project's own inputs) and `tests/faults/` (the planted faults);
 `doc/` the design notes, the design review record, the crossings and the plots.

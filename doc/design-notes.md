@@ -225,6 +225,70 @@ extraction gave about 407 fF from each top plate to the vss plate, and C1 at slo
 wiring is now 56.5 fF a top plate to vss plus 12 fF to the substrate, and C1 = C2 on the
 extracted array (signoff/nerlock_cpair.toml, cap bench).
 
+## D19. The model: failures met while writing it
+
+- The block deck's first DC sweep of the three amplifiers used 2 mV steps and took 3.5
+  minutes under signoff's ngbehavior=hsa (D17), against 3 s without it. Fix: 5 mV steps.
+  The spline through the curve still resolves A3's 126 mV linear range.
+- The output port's admittance was first read with the sign of the output current, so A1's
+  g_o printed as -7.35 nS at tt. Fix: the Amplifier record holds y[(o, o)] as the output
+  current per volt at the output, and yo is its negative.
+- The THD search returned the logarithm of the amplitude it found, so the dynamic range
+  failed on a negative amplitude. Fix: the search's result is exponentiated.
+- Under the bank-ratio fault the model's Q reached 12.7 and A1's input swing at 1.2 Vpp out
+  left its DC sweep. Fix: the search for the largest output stops where any amplifier's
+  input would leave its sweep, and says so (swing_limited).
+
+## Model
+
+nerlock/model.py writes the section's node equations with every amplifier as a three-port.
+Block simulations at the corner give each amplifier's Y parameters at 10 kHz (G from each
+input with its phase, the output admittance g_o + sC_o, the input admittances), its DC curve
+over +/-0.8 V, the slope of G with the common mode and its output current noise, and they
+give C1 and C2 from the drawn pair and the buffer's gain, input admittance and noise. Each G
+enters as G_dc (1 - s tau), which holds its excess phase at f0, and each admittance as g + sC.
+The same command then runs the ac bench's deck on the section and compares Q.
+
+| figure | tt | slow_cold | fast_hot | transistor bench |
+|---|---|---|---|---|
+| model Q | 3.949 | 4.107 | 3.668 | ac: 3.863, 4.040, 3.577 |
+| q_err_pct | 2.24 | 1.65 | 2.55 | |
+| model f0 (kHz) | 9.824 | 8.531 | 11.448 | ac: 9.819, 8.528, 11.437 |
+| alpha = \|G3\|/(\|G1\| + \|G2\|) | 0.886 | 0.894 | 0.876 | |
+| a = I3max/(I1max + I2max) | 0.375 | 0.375 | 0.375 | ota: 0.375 |
+| 4a^2 - 2a - 1 | -1.19 | -1.19 | -1.19 | decays |
+| excess phase of A1/A2 (deg) | 0.68 | 0.71 | 0.61 | loops: 0.71, 0.74, 0.63 |
+| noise, 100 Hz-100 kHz (uV) | 215.2 | 197.2 | 239.2 | noise: 214.8, 198.1, 237.8 |
+| THD at 100 mVpp (dB) | -43.4 | -41.8 | -45.1 | thd: -43.2, -43.9, -41.9 |
+| largest output at -40 dB THD (mVpp) | 128 | 114 | 148 | |
+| dynamic range (dB) | 46.4 | 46.2 | 46.8 | stretch row: 50 |
+
+Figures from `signoff sim signoff/nerlock.toml model --corner C --samples 0` at each corner,
+2026-12-25, with the amplifiers and the capacitor pair extracted. The model reads Q about
+2 % high at every corner. Its Q from the response (as the ac bench measures it) and from its
+dominant poles agree within 0.3 %.
+
+The noise comes out within 1 % of the noise bench, since it is the same small-signal
+network. The THD does not. The model takes its distortion from each amplifier's DC curve at
+a fixed common mode, plus G's common-mode slope, and finds A2's third harmonic largest. It
+reads 2.1 dB worse than the thd bench at slow_cold and 3.2 dB better at fast_hot, where the
+transistor section's HD2 comes from the pairs' body effect and the single-ended output path
+(D16), which a DC curve does not hold. The dynamic range it gives is therefore good to about
+3 dB. The stretch row's 50 dB would need about 1.5 times less noise or a 1.5 times larger
+output at -40 dB THD.
+
+Large signal, the model applies the decay law 4a^2 - 2a - 1 (C. Mead, "Analog VLSI and
+Neural Systems", chapter "Second-Order Section", "Recovery from Large Transients") with the
+slew currents from the DC curves, and a general form for unequal currents and capacitors. At
+a = 0.375 the amplitude of a slewing cycle falls by more than itself each half-cycle, so a
+full-supply step cannot lock. The plain section (alpha = a = 0.875) gives +0.31 and locks.
+
+The bank-ratio fault (tests/faults/bank_ratio.patch, one unit too many under A3's tail side
+a) moves the model's Q from 3.95 to 12.7 at tt, and the row model_q_range fails. The ac deck
+on the same faulted section reads Q 8.63, so the model's error under that fault is 47 %. The
+model holds every amplifier at balance, while the faulted A3 carries a 20 nA offset current
+in the section. We have not analysed that case further.
+
 ## Amplifiers
 
 A1, A2 (nerlock_ota_fwd) and A3 (nerlock_ota_fb) are one circuit with two sizings. Each is a
