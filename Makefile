@@ -3,10 +3,13 @@
 #   make test   pytest, then `signoff run` on each configuration in signoff/, then the pending list
 #   make gmid   gm/ID tables of nfet_01v8 and pfet_01v8 (nerlock/gmid.py) into build/gmid
 #   make corners  every bench at slow_cold and fast_hot too (a longer, recorded sweep)
-#   make plots  doc/ac_tt.png and doc/step_tt.png from the tt runs (after make sim)
+#   make plots  doc/ac_tt.png, step_tt.png and noise_tt.png from the tt runs (after make sim),
+#               doc/ac_corners.png and thd_amplitude.png from the record (after make record)
 #   make bank   cells/nerlock_bias.spice typed out by nerlock/bank.py
 #   make crossings  block benches, ac, step and thd at the crossings, outside CI, into build/crossings.md
 #   make attribution  mismatch of G and 1-alpha by device group at three corners (nerlock/attribute.py)
+#   make record  outside CI: THD against amplitude (transistors and model), 300 mismatch samples
+#               of ac and the AC response at three corners, into doc/record.md (nerlock/record.py)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml
@@ -16,7 +19,7 @@ CORNER  ?= tt
 
 VENV_STAMP := $(VENV)/.installed
 
-.PHONY: venv gds build-dir sim corners crossings attribution test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
+.PHONY: venv gds build-dir sim corners crossings attribution record test pytest signoff pending gmid plots bank clean $(addprefix sim-,$(BENCHES))
 
 sim: $(VENV_STAMP) gds build-dir $(addprefix sim-,$(BENCHES))
 	@for b in $(BENCHES); do echo "== $$b ($(CORNER))"; cat build/signoff/nerlock.sim.$$b/spec/table.md; done
@@ -56,6 +59,29 @@ attribution: $(VENV_STAMP) build-dir
 	done
 	@$(PYTHON) -m nerlock.attribute --table build/attribution/tt.txt build/attribution/slow_cold.txt build/attribution/fast_hot.txt
 
+# long records, one run at a time; each run keeps its command, start date, wall time and status
+RECORD_CONFIG  := signoff/record/nerlock_record.toml
+RECORD_CORNERS := tt slow_cold fast_hot
+RECORD_THD     ?= tt slow_cold fast_hot
+RECORD_RUNS    := $(addprefix thd_sweep_,$(RECORD_THD)) $(addprefix ac300_,$(RECORD_CORNERS)) \
+                  $(addprefix ac_,$(RECORD_CORNERS)) $(addprefix model_,$(RECORD_CORNERS))
+
+record: $(VENV_STAMP) gds build-dir
+	@rm -rf build/record && mkdir -p build/record
+	@for r in $(RECORD_RUNS); do \
+	  case $$r in \
+	    thd_sweep_*) cmd="signoff sim $(RECORD_CONFIG) thd_sweep --corner $${r#thd_sweep_} --samples 0 -j 1";; \
+	    ac300_*) cmd="signoff sim $(CONFIG) ac --corner $${r#ac300_} --samples 300 -j 5";; \
+	    ac_*) cmd="signoff sim $(CONFIG) ac --corner $${r#ac_} --samples 0 -j 1";; \
+	    model_*) cmd="signoff sim $(CONFIG) model --corner $${r#model_} --samples 0 -j 1";; \
+	  esac; \
+	  cmd="$$cmd --out build/signoff/record/$$r"; echo "== $$cmd"; \
+	  echo "$$cmd" > build/record/$$r.cmd; date > build/record/$$r.date; start=$$(date +%s); \
+	  $$cmd > build/record/$$r.log 2>&1; echo $$? > build/record/$$r.rc; \
+	  echo $$(( $$(date +%s) - start )) > build/record/$$r.seconds; \
+	done
+	@$(PYTHON) -m nerlock.record --runs build/record --thd-corners "$(RECORD_THD)" --out doc/record.md
+
 test: $(VENV_STAMP) pytest gds signoff pending
 
 pytest: $(VENV_STAMP)
@@ -69,7 +95,7 @@ pending:
 	@cat signoff/pending
 
 plots: $(VENV_STAMP)
-	$(PYTHON) -m nerlock.plots
+	$(PYTHON) -m nerlock.plots --thd-corners "$(RECORD_THD)"
 
 gmid: $(VENV_STAMP)
 	$(PYTHON) -m nerlock.gmid --out build/gmid

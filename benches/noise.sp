@@ -16,6 +16,7 @@ xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 * The deck keeps the default sparse solver, because KLU breaks .noise.
 .control
 set num_threads=1
+set wr_vecnames
 
 * operating point
 op
@@ -26,6 +27,8 @@ echo "op_v3_v = $&v3"
 let dv = abs(v3 - 1.0)
 if dv < 0.02
   noise v(out) vsrc dec 50 100 100k
+  setplot noise1
+  wrdata noise.txt onoise_spectrum
   setplot noise2
   let vn_uv = onoise_total*1e6
   echo "vn_uv = $&vn_uv"

@@ -1,9 +1,11 @@
 """Plots for the README and the datasheet, from the benches' own output files.
 
-`make plots` (after `make sim`) runs `python3 -m nerlock.plots`: it reads the ac and step
-records that `signoff sim signoff/nerlock.toml BENCH --corner tt --samples 0` left under
-build/signoff/ and writes doc/ac_tt.png and doc/step_tt.png. The PNGs are generated files,
-committed with this generator; each names in its title the bench and corner that made it.
+`make plots` (after `make sim` and `make record`) runs `python3 -m nerlock.plots`. It reads
+the ac, step and noise records that `signoff sim signoff/nerlock.toml BENCH --corner tt
+--samples 0` left under build/signoff/, and the record's runs under build/signoff/record/,
+and writes doc/ac_tt.png, doc/step_tt.png, doc/noise_tt.png, doc/ac_corners.png and
+doc/thd_amplitude.png. The PNGs are generated files, committed with this generator; each
+names in its title the bench, corner and run that made it.
 """
 import argparse
 import os
@@ -13,20 +15,32 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib import ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
+from nerlock import record  # noqa: E402
 from nerlock.measure import MeasureError, read_wrdata, _column  # noqa: E402
 
+PLOTS = ("ac", "step", "noise", "ac_corners", "thd_amplitude")
 
-def _record(build, bench, corner, name):
-    path = os.path.join(build, f"nerlock.sim.{bench}", "spec", bench, corner, name)
+
+def _record(build, bench, corner, name, run=None, make="make sim"):
+    """The wrdata file NAME of a run (default nerlock.sim.BENCH), and the run's folder."""
+    folder = os.path.join(build, run or f"nerlock.sim.{bench}")
+    path = os.path.join(folder, "spec", bench, corner, name)
     if not os.path.isfile(path):
-        raise MeasureError(f"plots: {path} is missing: run `make sim` first")
-    return read_wrdata(path), path
+        raise MeasureError(f"plots: {path} is missing: run `{make}` first")
+    return read_wrdata(path), path, folder
+
+
+def _save(fig, out):
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
 
 
 def plot_ac(build, corner, out):
-    cols, path = _record(build, "ac", corner, "ac.txt")
+    cols, path, run = _record(build, "ac", corner, "ac.txt")
     f = _column(cols, "frequency", path)
     h = _column(cols, "h", path, True)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
@@ -37,14 +51,12 @@ def plot_ac(build, corner, out):
     a2.set_ylabel("phase (deg)")
     a2.set_xlabel("frequency (Hz)")
     a2.grid(True, which="both", alpha=0.3)
-    a1.set_title(f"Nerlock AC response, ac bench, {corner}, extracted core")
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    a1.set_title(f"Nerlock AC response, ac bench, {corner}, extracted core\nrun {run}", fontsize=9)
+    _save(fig, out)
 
 
 def plot_step(build, corner, out):
-    cols, path = _record(build, "step", corner, "step.txt")
+    cols, path, run = _record(build, "step", corner, "step.txt")
     t = _column(cols, "time", path) * 1e3
     fig, ax = plt.subplots(figsize=(6, 3.2))
     for name in ("v2", "v3", "out"):
@@ -53,10 +65,87 @@ def plot_step(build, corner, out):
     ax.set_ylabel("V")
     ax.legend(loc="upper right", fontsize=8)
     ax.grid(True, alpha=0.3)
-    ax.set_title(f"Full-supply input steps, step bench, {corner}, extracted core")
-    fig.tight_layout()
-    fig.savefig(out, dpi=80)
-    plt.close(fig)
+    ax.set_title(f"Full-supply input steps, step bench, {corner}, extracted core\nrun {run}",
+                 fontsize=9)
+    _save(fig, out)
+
+
+def plot_noise(build, corner, out):
+    cols, path, run = _record(build, "noise", corner, "noise.txt")
+    f = _column(cols, "frequency", path)
+    density = _column(cols, "onoise_spectrum", path)
+    if np.any(density <= 0):
+        raise MeasureError(f"plots: {path}: the noise density is not positive everywhere")
+    fig, ax = plt.subplots(figsize=(6, 3.5))
+    ax.loglog(f, density * 1e6)
+    ax.yaxis.set_minor_locator(ticker.LogLocator(subs=(2.0, 5.0)))
+    ax.yaxis.set_major_formatter(ticker.FormatStrFormatter("%g"))
+    ax.yaxis.set_minor_formatter(ticker.FormatStrFormatter("%g"))
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise (uV/rtHz)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title(f"Output noise density, noise bench, {corner}, extracted core\nrun {run}",
+                 fontsize=9)
+    _save(fig, out)
+
+
+def plot_ac_corners(build, out, corners=record.CORNERS):
+    curves = []
+    for corner in corners:
+        cols, path, _ = _record(build, "ac", corner, "ac.txt", run=f"record/ac_{corner}",
+                                make="make record")
+        curves.append((corner, _column(cols, "frequency", path), _column(cols, "h", path, True)))
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 3.5), sharex=True)
+    for corner, f, h in curves:
+        a1.semilogx(f, 20 * np.log10(np.abs(h)), label=corner, lw=0.9)
+        a2.semilogx(f, np.degrees(np.unwrap(np.angle(h))), label=corner, lw=0.9)
+    a1.set_ylabel("|out/src| (dB)")
+    a1.legend(loc="lower left", fontsize=7)
+    a1.grid(True, which="both", alpha=0.3)
+    a2.set_ylabel("phase (deg)")
+    a2.set_xlabel("frequency (Hz)")
+    a2.grid(True, which="both", alpha=0.3)
+    runs = os.path.join(build, "record", "ac_CORNER")
+    a1.set_title(f"Nerlock AC response, ac bench, {', '.join(corners)}, extracted core\n"
+                 f"runs {runs}", fontsize=9)
+    _save(fig, out)
+
+
+def plot_thd_amplitude(build, runs, corners, out):
+    if not corners:
+        raise MeasureError("plots: no corners for the THD sweep")
+    sims = os.path.join(build, "record")
+    curves = []
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        for corner in corners:
+            curves.append((corner, record.thd_record(runs, sims, corner)[1],
+                           record.model_record(runs, sims, corner, root)[1]))
+    except record.RecordError as e:
+        raise MeasureError(f"plots: {e}") from None
+    fig, ax = plt.subplots(figsize=(6, 3.5))
+    for corner, points, mod in curves:
+        met = [p for p in points if p["reached"]]
+        line, = ax.semilogx([p["out_mvpp"] for p in met], [p["thd_db"] for p in met],
+                            "o-", ms=4, lw=0.9, label=corner)
+        ax.semilogx(record.THD_TARGETS_MVPP, [mod["thd"][t] for t in record.THD_TARGETS_MVPP],
+                    "--", lw=0.9, color=line.get_color(), label=f"{corner}, model")
+        # a missed target shows at the amplitude it reached, hollow
+        missed = [p for p in points if not p["reached"] and not p["unmeasured"]]
+        if missed:
+            ax.semilogx([p["out_mvpp"] for p in missed], [p["thd_db"] for p in missed], "o",
+                        ms=4, mfc="none", color=line.get_color(), label=f"{corner}, missed")
+    ax.axhline(-40.0, color="k", lw=0.6, ls=":", label="thd row limit at 100 mVpp")
+    ax.set_xticks(record.THD_TARGETS_MVPP)
+    ax.xaxis.set_major_formatter(ticker.ScalarFormatter())
+    ax.xaxis.set_minor_formatter(ticker.NullFormatter())
+    ax.set_xlabel("output amplitude at f0 (mVpp)")
+    ax.set_ylabel("THD (dB)")
+    ax.legend(loc="upper left", fontsize=7, ncol=2)
+    ax.grid(True, which="both", alpha=0.3)
+    ax.set_title(f"THD against amplitude, thd_sweep bench (dashed: model), extracted core\n"
+                 f"runs {os.path.join(sims, 'thd_sweep_CORNER')} and model_CORNER", fontsize=9)
+    _save(fig, out)
 
 
 def main(argv=None):
@@ -64,10 +153,29 @@ def main(argv=None):
     p.add_argument("--build", default="build/signoff")
     p.add_argument("--corner", default="tt")
     p.add_argument("--out", default="doc")
+    p.add_argument("--runs", default="build/record", help="the record's command and status files")
+    p.add_argument("--thd-corners", default=" ".join(record.CORNERS),
+                   help="corners of the record's THD sweep, separated by spaces")
+    p.add_argument("plots", nargs="*", metavar="PLOT", help=f"some of {', '.join(PLOTS)} "
+                   "(default: all)")
     a = p.parse_args(argv)
+    unknown = [name for name in a.plots if name not in PLOTS]
+    if unknown:
+        print(f"plots: unknown plot {', '.join(unknown)} (plots: {', '.join(PLOTS)})",
+              file=sys.stderr)
+        return 1
+    c = a.corner
+    draw = {
+        "ac": lambda: plot_ac(a.build, c, os.path.join(a.out, f"ac_{c}.png")),
+        "step": lambda: plot_step(a.build, c, os.path.join(a.out, f"step_{c}.png")),
+        "noise": lambda: plot_noise(a.build, c, os.path.join(a.out, f"noise_{c}.png")),
+        "ac_corners": lambda: plot_ac_corners(a.build, os.path.join(a.out, "ac_corners.png")),
+        "thd_amplitude": lambda: plot_thd_amplitude(
+            a.build, a.runs, a.thd_corners.split(), os.path.join(a.out, "thd_amplitude.png")),
+    }
     try:
-        plot_ac(a.build, a.corner, os.path.join(a.out, f"ac_{a.corner}.png"))
-        plot_step(a.build, a.corner, os.path.join(a.out, f"step_{a.corner}.png"))
+        for name in a.plots or PLOTS:
+            draw[name]()
     except MeasureError as e:
         print(e, file=sys.stderr)
         return 1

@@ -270,11 +270,15 @@ dominant poles agree within 0.3 %.
 
 The noise comes out within 1 % of the noise bench, since it is the same small-signal
 network. The THD does not. The model takes its distortion from each amplifier's DC curve at
-a fixed common mode, plus G's common-mode slope, and finds A2's third harmonic largest. It
+a fixed common mode, plus G's common-mode slope, and finds A2's share largest (A2 alone gives -44.4 dB at tt, A1 -49.6, A3 -59.1, scratch runs of the model). It
 reads 2.1 dB worse than the thd bench at slow_cold and 3.2 dB better at fast_hot, where the
 transistor section's HD2 comes from the pairs' body effect and the single-ended output path
-(D16), which a DC curve does not hold. The dynamic range it gives is therefore good to about
-3 dB. The stretch row's 50 dB would need about 1.5 times less noise or a 1.5 times larger
+(D16), which a DC curve does not hold. The long record (`make record`, Nerlock long record) sets the model's
+THD beside a transistor sweep from 25 to 400 mVpp. Below 100 mVpp the model reads up to
+7 dB low (fast_hot, 25 mVpp), and from 200 mVpp up it reads up to 5 dB high (slow_cold). We have
+not traced the large-amplitude difference. Near
+the -40 dB point the two agree within 38 mVpp (128 against 144 mVpp at tt, 114 against 152 at
+slow_cold, 148 against 127 at fast_hot), so the dynamic range it gives is good to about 3 dB. The stretch row's 50 dB would need about 1.5 times less noise or a 1.5 times larger
 output at -40 dB THD.
 
 Large signal, the model applies the decay law 4a^2 - 2a - 1 (C. Mead, "Analog VLSI and
