@@ -55,7 +55,7 @@ G1 = G2 = G and C1 = C2 = C, f0 = G/(2 pi C) and Q = 1/(2 (1 - alpha)).
 ## Results
 
 Every row at each corner, from the sign-off run of CI (`.ci/run`, which calls `make test`,
-on a clean clone, 2026-12-25). A1/A2, A3 and the capacitor pair are simulated from their
+on a clean clone of commit 41adaab, 2026-12-25, SIGNOFF PASS). A1/A2, A3 and the capacitor pair are simulated from their
 Magic extractions (capacitance only), and the bias bank, the buffer and the top-level wiring
 from their netlists with estimated wire loads. Mismatch rows take 30 fixed-seed samples.
 

@@ -40,10 +40,12 @@ fast_hot). These figures come from the run named under Results.
 
 ## Results
 
-From `make test` at commit e061800, 2026-12-25, and again in CI's `.ci/run` on a clean clone of
-commit aad4e72 (same figures to every printed digit): `signoff run signoff/nerlock.toml` simulates
-A1/A2, A3 and the capacitor pair from their Magic extractions (capacitance only), and the bias
-bank, the buffer and the top level from their netlists with estimated wire loads. The three
+From CI's `.ci/run` (which calls `make test`) on a clean clone of commit 41adaab, 2026-12-25,
+which ended in SIGNOFF PASS for every configuration. Rows other than the model's read as in
+the earlier runs at e061800 and aad4e72, to the digits shown. `signoff run
+signoff/nerlock.toml` simulates A1/A2, A3 and the capacitor pair from their Magic extractions
+(capacitance only), and the bias bank, the buffer and the top level from their netlists with
+estimated wire loads. The three
 drawn cells each end in SIGNOFF PASS in their own configuration (Magic and KLayout DRC clean,
 LVS match, G or C within its band at three corners). Mismatch rows take 30 fixed-seed samples.
 

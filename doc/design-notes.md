@@ -264,7 +264,8 @@ The same command then runs the ac bench's deck on the section and compares Q.
 | dynamic range (dB) | 46.4 | 46.2 | 46.8 | stretch row: 50 |
 
 Figures from `signoff sim signoff/nerlock.toml model --corner C --samples 0` at each corner,
-2026-12-25, with the amplifiers and the capacitor pair extracted. The model reads Q about
+2026-12-25, with the amplifiers and the capacitor pair extracted, and the same figures from
+CI's run at commit 41adaab. The model reads Q about
 2 % high at every corner. Its Q from the response (as the ac bench measures it) and from its
 dominant poles agree within 0.3 %.
 
