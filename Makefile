@@ -14,7 +14,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/nerlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac step noise thd supply tone loops ota bias buf
+BENCHES := ac step noise thd supply tone loops model ota bias buf
 CORNER  ?= tt
 
 VENV_STAMP := $(VENV)/.installed

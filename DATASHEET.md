@@ -106,7 +106,9 @@ while the plain section (a = alpha = 0.875) reads +0.31 and locks. The model's T
 the amplifiers' DC curves and is within about 3 dB of the thd bench, so its dynamic range is
 good to about 3 dB. With the transistor sweep's largest outputs at -40 dB THD and the noise
 bench, the dynamic range reads 47.5 dB at tt, 48.7 dB at slow_cold and 45.5 dB at fast_hot,
-also short of the stretch row's 50 dB.
+also short of the stretch row's 50 dB. Scratch runs with two and three copies of the core
+cut the noise as expected, but HD2 grew with the copies and fast_hot still missed (Nerlock
+design notes, D20).
 
 | model figure | tt | slow_cold | fast_hot |
 |---|---|---|---|

@@ -239,6 +239,30 @@ extracted array (signoff/nerlock_cpair.toml, cap bench).
   left its DC sweep. Fix: the search for the largest output stops where any amplifier's
   input would leave its sweep, and says so (swing_limited).
 
+## D20. N copies of the core cut the noise but not enough of the dynamic range
+
+The dynamic range misses the stretch row's 50 dB by 3.2 to 3.8 dB (model) at every corner.
+Its noise lever is N copies of every amplifier, bank tail unit and capacitor, which keeps
+every G/C, k, pole and headroom and divides the noise power by N. We tried N = 2 and N = 3 in
+scratch copies of the project (parallel instances of A1, A2, A3 and the pair in the section,
+the bank's tail and replica-feed units times N, the buffer unchanged), on the ac, noise, thd
+and supply benches at the three corners. The largest output at -40 dB THD is taken from the
+thd bench's figure at 100 mVpp with the slope of the long record's sweep (6.0, 6.4 and
+5.4 dB an octave at tt, slow_cold and fast_hot), which gives back the record's own figures
+for N = 1.
+
+| N | noise (uVrms) tt / slow_cold / fast_hot | THD at 100 mVpp (dB) | dynamic range (dB, estimated) | supply (uA) |
+|---|---|---|---|---|
+| 1 (as built) | 214.8 / 198.1 / 237.8 | -43.2 / -43.9 / -41.9 | 47.5 / 48.7 / 45.5 | 1.76 |
+| 2 (scratch) | 154.8 / 143.2 / 171.0 | -42.0 / -42.8 / -41.0 | 49.2 / 50.5 / 47.4 | 2.38 |
+| 3 (scratch) | 128.3 / 118.8 / 141.5 | -41.5 / -42.4 / -40.6 | 50.3 / 51.7 / 48.6 | 2.99 |
+
+The noise falls as 1/sqrt(N), and Q and f0 stay within 0.4 %, but HD2 grows with N (at
+fast_hot from -43.0 to -41.9 and -41.4 dB), so the largest output shrinks and fast_hot still
+misses at N = 3, with three times the core's area. We have not traced the HD2 growth. The
+buffer, the source and the load are the parts that do not scale with N. We keep N = 1. The
+row stays open with the THD lever (D16) as the next step, since HD2 limits both.
+
 ## Model
 
 nerlock/model.py writes the section's node equations with every amplifier as a three-port.
