@@ -286,8 +286,10 @@ def largest_output(b, f0_hz):
     lo, hi = SWING_PP
     for k, (vp, vn) in input_phasors(b, 1.0, f0_hz).items():
         hi = min(hi, 0.95 * np.max(np.abs(b.amps[k].vid)) / abs(vp - vn))
+    if hi <= lo:
+        raise ModelError(f"model: an amplifier's input leaves its DC sweep below {lo * 1e3:g} mVpp")
     f = lambda v: thd(b, v, f0_hz) - THD_LIMIT_DB    # noqa: E731
-    if hi <= lo or f(lo) >= 0:
+    if f(lo) >= 0:
         raise ModelError(f"model: THD above {THD_LIMIT_DB} dB already at {lo * 1e3:g} mVpp")
     if f(hi) < 0:
         return hi, True
