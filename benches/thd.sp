@@ -29,6 +29,7 @@ meas ac f0 when ph=-90
 meas ac hf0 find mh at=f0
 let a0 = 0.05/hf0
 set fsig = "$&f0"
+set hsmall = "$&hf0"
 set ain = "$&a0"
 let per = 1/f0
 
@@ -54,6 +55,7 @@ repeat 6
   let s1 = 2*mean(y*sin(w*time))
   let vpp = 2*sqrt(c1*c1 + s1*s1)
   let err = abs(vpp/0.1 - 1)
+  let gain_pp = vpp/(2*$ain)
   let anew = $ain*0.1/vpp
   echo "thd_iteration: drive $ain V peak gives $&vpp Vpp"
   if err < 0.005
@@ -63,6 +65,9 @@ repeat 6
 end
 let out = v(out)
 wrdata thd.txt out
+* gain at f0 for this drive over the small-signal gain at f0
+let compress_db = db(gain_pp/$hsmall)
+echo "compress_db = $&compress_db"
 let amp_in_mv = $ain*1000
 let f0_khz = $fsig/1000
 echo "amp_in_mv = $&amp_in_mv"

@@ -1,23 +1,35 @@
 .subckt nerlock_ota_fb inp inn out ta tb ir vdd vss
 * input pair
-XM1A da inp ta vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6  $ 60 nA, weak inversion; offset small beside VL3
-XM1B out inn tb vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XM1A da inp ta vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 80 nA, weak inversion; offset small beside VL3
+XM1B out inn tb vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * mirror load
-XM3A da da vdd vdd sky130_fd_pr__pfet_01v8 W=42 L=5.6 ad=12.2 as=12.2 pd=84.6 ps=84.6  $ as in A1/A2; A3's phase moves only f0
-XM3B out da vdd vdd sky130_fd_pr__pfet_01v8 W=42 L=5.6 ad=12.2 as=12.2 pd=84.6 ps=84.6
+XM3A da da vdd vdd sky130_fd_pr__pfet_01v8 W=42 L=5.6 ad=12.18 as=12.18 pd=84.58 ps=84.58  $ as in A1/A2; A3's phase moves only f0
+XM3B out da vdd vdd sky130_fd_pr__pfet_01v8 W=42 L=5.6 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
-* diffusor replicas
-XMRA1 ga ga ta vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 units, 20 nA
-XMRA2 ga ga ta vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRB1 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRB2 gb gb tb vss sky130_fd_pr__nfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diffusor replicas, two segments
+XMRA_1 ga ga ya vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as in A1/A2, so A3 sits at A1's inversion level and G3 tracks G1
+XMRA_2 ya ga ta vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRB_1 gb gb yb vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMRB_2 yb gb tb vss sky130_fd_pr__nfet_01v8 W=0.42 L=18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* antiparallel diffusors
-XMDA1 ta ga tb vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98  $ S_d/S_r 1.05: I_F 21 nA, c 1.43, near the pair's cubic-free 1.59; W trims G3 and Q
-XMDA2 ta ga tb vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
-XMDB1 tb gb ta vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
-XMDB2 tb gb ta vss sky130_fd_pr__nfet_01v8 W=4.2 L=8 ad=1.22 as=1.22 pd=8.98 ps=8.98
+* antiparallel diffusors, four segments, units joined between segments
+XMDA1_1 ta ga xa1 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  $ two units of W/L 0.65/55.6, A1's width bin: c ~3, VL3 ~175 mV, a = 0.5; L trims G3 and Q
+XMDA1_2 xa1 ga xa2 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDA1_3 xa2 ga xa3 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDA1_4 xa3 ga tb vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDA2_1 ta ga xa1 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDA2_2 xa1 ga xa2 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDA2_3 xa2 ga xa3 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDA2_4 xa3 ga tb vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB1_1 tb gb xb1 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB1_2 xb1 gb xb2 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB1_3 xb2 gb xb3 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB1_4 xb3 gb ta vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB2_1 tb gb xb1 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB2_2 xb1 gb xb2 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB2_3 xb2 gb xb3 vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMDB2_4 xb3 gb ta vss sky130_fd_pr__nfet_01v8 W=0.65 L=13.9 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * replica feeds, mirror 1:1:1 of ir
 XMP0_1 ir ir p0 vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two L=20 segments: W/L 0.1, 160 um2 a device

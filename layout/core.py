@@ -4,20 +4,20 @@ from pathlib import Path
 import gdstk
 
 # SIZE TABLES
-# device: (W, L, fingers, units); W is per side, as in the cell's netlist
+# device: (W, L, fingers or series segments, units); W is per side, as in the cell's netlist
 OTA_FWD = {
     "XM1": (16, 4, 2, 1),  # input pair, fingers per side in ABBA
     "XM3": (42, 5.6, 2, 1),  # mirror load, fingers per side in ABBA
-    "XMR": (4, 8, 1, 3),  # diffusor replicas, units per side
-    "XMD": (3.73, 8, 1, 1),  # diffusors, units per side
+    "XMR": (0.42, 18, 2, 1),  # diffusor replicas, series segments, units per side
+    "XMD": (0.65, 17.25, 4, 1),  # diffusors, series segments, units per side
     "XMP": (4, 20, 1, 2),  # replica feeds, series segments
 }
 
 OTA_FB = {
     "XM1": (16, 4, 2, 1),
     "XM3": (42, 5.6, 2, 1),
-    "XMR": (4, 8, 1, 2),
-    "XMD": (4.2, 8, 1, 2),
+    "XMR": (0.42, 18, 2, 1),
+    "XMD": (0.65, 13.9, 4, 2),
     "XMP": (4, 20, 1, 2),
 }
 
@@ -80,7 +80,8 @@ def fit(length, margin):
 
 # DEVICE PRIMITIVES
 
-SIDES = [("ta", "tb"), ("ga", "gb"), ("pa", "pb"), ("da", "out"), ("inp", "inn")]  # innermost first
+SIDES = [("ta", "tb"), ("ga", "gb"), ("pa", "pb"), ("da", "out"), ("inp", "inn"), ("ya", "yb"),
+         ("xa1", "xb1"), ("xa2", "xb2"), ("xa3", "xb3")]  # innermost first
 SIDE_B = dict(SIDES + [(b, a) for a, b in SIDES])
 
 
@@ -96,6 +97,11 @@ def fingers(w, l, count, gate, first, second):
     """A device of count fingers on one strip, columns alternating first and second."""
     columns = [first if i % 2 == 0 else second for i in range(count + 1)]
     return strip(w / count, l, [gate] * count, columns)
+
+
+def stack(w, l, gate, nets):
+    """A series stack as one strip a segment, between consecutive nets."""
+    return [strip(w, l, [gate], nets[i:i + 2]) for i in range(len(nets) - 1)]
 
 
 def mirrored(item):
@@ -289,13 +295,14 @@ def ota(name, sizes):
         pair_row.append(strip(w / count, l, [gate], [source, drain] if i < count else [drain, source]))
     pair_row.append(pair_row[0])
 
-    # replicas and diffusors, side B mirrored
+    # replicas and diffusors a segment a row, side B's segment beside side A's, crossed row by row
     w, l, count, units = sizes["XMR"]
-    side = [fingers(w, l, count, "ga", "ga", "ta")] * units
+    assert count == 2
+    stacks = [stack(w, l, "ga", ["ga", "ya", "ta"])] * units
     w, l, count, units = sizes["XMD"]
-    side += [fingers(w, l, count, "ga", "ta", "tb")] * units
-    replica_rows = [side[i:i + 2] + [mirrored(u) for u in reversed(side[i:i + 2])]
-                    for i in range(0, len(side), 2)]
+    stacks += [stack(w, l, "ga", ["ta"] + [f"xa{i}" for i in range(1, count)] + ["tb"])] * units
+    replica_rows = [[item, mirrored(item)] if i % 2 == 0 else [mirrored(item), item]
+                    for pieces in stacks for i, item in enumerate(pieces)]
 
     # replica feeds, common centroid of the series segments
     w, l, count, segments = sizes["XMP"]
