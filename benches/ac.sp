@@ -3,9 +3,10 @@ Nerlock ac: f0 and Q of the section from the source through 50 kOhm, 2 pF load
 .param vcm=1.0
 vdd vdd 0 {vdd}
 
-* PTAT bench reference (outside the IP)
+* PTAT bench reference (outside the IP), scaled by irefscale for the record's tolerance runs
+.param irefscale=1
 vrs vrs 0 {vdd}
-bref vrs iref i=100n*(temper+273.15)/300.15
+bref vrs iref i={100n*irefscale}*(temper+273.15)/300.15
 
 * source and section
 vsrc src 0 dc {vcm} ac 1

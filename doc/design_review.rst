@@ -2,7 +2,8 @@ Nerlock design review record
 ============================
 
 We keep one row for each fault found in the review of the plan (R1-R10, S1)
-and in the review of the first cut (T1-T6, V1-V3). A finding is high when a
+in the review of the first cut (T1-T6, V1-V3) and in the review of the drawn
+core, the model and the datasheet (W1-W5). A finding is high when a
 binding row would fail or the section would lock into the limit cycle, medium
 when it costs margin or makes a bench read wrong, and low when it concerns
 only the record or the style. Runs are
@@ -179,3 +180,54 @@ a row says otherwise.
        kept, so headroom is unchanged.
      - Per-cell G benches with 30 samples at three corners. ota bench rows
        vcm_window_fwd and vcm_window_fb at slow_cold.
+   * - **W1** THD fails on some dies. 30 samples of the thd bench at
+       fast_hot on the extracted core read -43.4 to -39.8 dB, HD2 up to
+       -40.4 dB, and one kit draw at ff, 1.98 V, 0 C read -38.96 dB.
+     - high
+     - Replicas and diffusors moved into moderate inversion (design note
+       D22), which removed most of A1's sinh expansion and, with it, the
+       HD2 of D16. 30 samples at fast_hot now read -66.8 to -58.3 dB.
+     - Project row thd_mismatch_fast_hot (30 samples) in CI. ``make
+       crossings`` runs the thd bench with 30 samples at ff, 1.98 V, 0 C
+       (row thd_mismatch_crossing, Nerlock crossings).
+   * - **W2** The gain at f0 compresses at the rated amplitude: 2.8 dB at
+       100 mVpp and 5.9 dB at 200 mVpp at tt, because A1/A2 expand while
+       A3 stays flat and Q multiplies alpha's change by seven.
+     - high
+     - The same change (D22). A1 now expands by 0.8 % and A3 compresses by
+       0.5 % over the cycle, and a = 0.50. The compression is -0.46 to
+       -0.64 dB at 100 mVpp at the three corners.
+     - Project rows compression (every corner) and
+       compression_mismatch_fast_hot (30 samples). The long record's gain
+       against amplitude and its datasheet curve.
+   * - **W3** f0 kept 1.3 % of margin at fast_hot for an error of the
+       reference, and the datasheet gave no iref tolerance.
+     - medium
+     - f0 centred between the corners on the extracted core (D22). The
+       300-sample extremes are 8.335 and 11.432 kHz, and with the reference
+       at -5 % at slow_cold and +5 % at fast_hot every sample stays inside
+       8-12 kHz. The datasheet states iref within +/-5 %.
+     - ``make record``: 300-sample ac runs at both extreme corners with the
+       bench reference scaled to the stated ends (Nerlock long record).
+   * - **W4** The model's THD missed the transistors' HD2 by 3.2 dB at
+       fast_hot, and it held no mismatch.
+     - medium
+     - The model takes each amplifier's distortion and gain change from
+       block runs at the section's own phasors (design notes, section Model
+       and D21).
+     - The model bench's thd_100mvpp_db and compress_100mvpp_db beside the
+       thd bench at every corner. The long record sets the model beside
+       the thd_sweep at 25-400 mVpp.
+   * - **W5** The plain-section fault's comment was false on these models
+       (alpha 0.938, not 0.875), and the decay law alone is no verdict on
+       these transistors.
+     - low
+     - The patch states what the ota bench gives on its copy. The model
+       integrates its own node equations over the step bench's stimulus and
+       prints that verdict beside the decay law. On the moderate-inversion
+       amplifiers a true plain section (alpha 0.87, a 0.87) settles, so the
+       ringing row cannot catch it. It stays as a listed miss, and the
+       ringing row got a fault of its own (A3's tails at seven units,
+       D15).
+     - Faults plain_section (listed in signoff/pending) and a3_tail. The
+       model bench's ls_ring_mv, ls_cycle and ls_plain_* figures.

@@ -24,13 +24,21 @@ positive grows into the rail-to-rail limit cycle. The root is a = (1 + sqrt 5)/4
 
 Noise: each amplifier's output current noise (its bank sinks included) reaches out through the
 node impedances, the source resistor's 4kTR through H, the buffer adds its own.
-Distortion: each amplifier's DC curve I(vd), with G's common-mode slope, driven by its input
-phasors at f0; the harmonic currents reach out through the node impedances at h f0.
+Distortion and compression: block runs (nerlock.budget) drive A1, A2, A3 and the buffer on one
+bank at f0 with the transistor section's own phasors on every port, at output amplitudes from
+25 to 600 mVpp. Each amplifier's runs give its describing function n(|vd|), the fundamental output
+current over the differential input's against the small-signal G, and its harmonic currents,
+both against the amplitude |vd| of its differential input. At an output amplitude the G's
+scaled by their n enter the node equations at f0 until the phasors they give set the same n's,
+and the gain at f0 against the small-signal gain is the compression. The harmonic currents of
+each amplifier's pins, turned to its own vd, reach out through the node impedances at h f0,
+and the buffer's harmonics add at out.
 Dynamic range: the largest output at f0 with -40 dB THD over the integrated noise.
 
 Command bench `model` (signoff/nerlock.toml): simulates the blocks through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST at the corner, then the section's AC Q, and prints q_err_pct, dr_db and the
-model's figures. Any failed simulation, missing or garbled block figure exits non-zero.
+$SIGNOFF_NETLIST at the corner, then the section's AC Q and phasors and the driven blocks, and
+prints q_err_pct, dr_db and the model's figures. Any failed simulation, missing or garbled
+block figure exits non-zero.
 """
 import math
 import os
@@ -41,9 +49,9 @@ from dataclasses import dataclass
 
 import control
 import numpy as np
-from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
+from nerlock import budget, largesignal
 from nerlock.measure import MeasureError, _column, measure_ac, ota_figures, read_wrdata
 
 F_BLOCK = 10e3          # block admittances are taken at the design's f0
@@ -55,12 +63,20 @@ BAND = (100.0, 100e3)   # noise band of the specification
 THD_LIMIT_DB = -40.0    # dynamic range: largest output at this THD
 SWING_PP = (0.01, 1.2)  # output amplitudes searched (Vpp)
 HARMONICS = range(2, 10)
+DRIVE_MVPP = (25.0, 50.0, 100.0, 200.0, 400.0, 600.0)   # block runs at the section's phasors
+SELF_TOL = 1e-10        # describing functions agree with the phasors they give
+SELF_STEPS = 400
+SELF_DAMPING = 0.5
 AMPLIFIERS = ("a1", "a2", "a3")
 PORTS = ("p", "n", "o")
 
 
 class ModelError(Exception):
     """A model that cannot be made: the message says why."""
+
+
+class OutOfRange(ModelError):
+    """An amplifier's input beyond its block runs."""
 
 
 @dataclass
@@ -102,6 +118,41 @@ class Blocks:
     wire_v2: float = 0.0
     wire_v3: float = 0.0
     temp_c: float = 27.0
+    drive: dict = None  # a1, a2, a3 -> Drive
+
+
+@dataclass
+class Drive:
+    """One amplifier's block runs at the section's phasors, one row a run.
+
+    x: amplitude of its differential input (V peak, rising); n: describing function over the
+    small-signal G; c: {pin: harmonics 2..9 (A)} of the current out of its output (o) and out of
+    its inputs (p, n) into their nodes, turned to vd at phase 0.
+    """
+    x: np.ndarray
+    n: np.ndarray
+    c: dict
+
+    def at(self, x):
+        """n and c at input amplitude x.
+
+        (n - 1)/x^2 and c_h/x^h vary slowly: they are interpolated linearly in log x and held
+        at the first run's values below it. Above the last run the block runs say nothing.
+        """
+        if not x > 0:
+            raise ModelError("model: an amplifier's input amplitude is not positive")
+        if x > self.x[-1] * (1 + 1e-9):
+            raise OutOfRange(f"model: an amplifier's input of {x * 1e3:.4g} mV peak is beyond its "
+                             f"block runs ({self.x[-1] * 1e3:.4g} mV)")
+        h = np.array(list(HARMONICS))
+        lx, q = np.log(self.x), math.log(x)
+
+        def lerp(v):
+            return np.interp(q, lx, v.real) + 1j * np.interp(q, lx, v.imag)
+        n = 1 + lerp((self.n - 1) / self.x ** 2) * x ** 2
+        c = {pin: np.array([lerp(v[:, j] / self.x ** h[j]) for j in range(h.size)]) * x ** h
+             for pin, v in self.c.items()}
+        return n, c
 
 
 # ---------------------------------------------------------------------------
@@ -243,51 +294,99 @@ def noise(b, freq=None):
     return freq, np.sqrt(s_out), math.sqrt(np.trapezoid(s_out, freq))
 
 
-def _curve(amp):
-    order = np.argsort(amp.vid)
-    spline = CubicSpline(amp.vid[order], amp.iout[order])
-    return lambda v: spline(v) - spline(0.0)
+def _terms(b, freq):
+    """The node equations' terms at freq, with gn1, gp3 and gn2 apart so that each G can be scaled."""
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    y11, y22, gp1, gp2, gn3, yp1 = (p(s) for p in nodal(b))
+    g = {v: _poly(transconductance(b.amps[k].y[("o", j)]))(s) for v, k, j in
+         (("gn1", "a1", "n"), ("gp3", "a3", "p"), ("gn2", "a2", "n"))}
+    return {"y11": y11, "y22": y22, "gp1": gp1, "gp2": gp2, "gn3": gn3, "yp1": yp1, **g,
+            "a_buf": _poly(transconductance(b.buf_gain))(s)}
 
 
-def input_phasors(b, vout_pp, f0_hz):
-    """(v_inp, v_inn) of each amplifier for a sine at f0 with vout_pp at out, from the linear section."""
-    y11, y22, gp1, gp2, gn3, yp1 = (p(2j * math.pi * f0_hz) for p in nodal(b))
-    _, _, a_buf, h = node_impedances(b, [f0_hz])
-    v3 = vout_pp / 2 / a_buf[0]
-    vin = vout_pp / 2 / h[0] / (1 + RS * yp1)
-    v2 = y22 * v3 / gp2
-    return {"a1": (vin, v2), "a2": (v2, v3), "a3": (v2, v3)}
+def _scaled(t, n):
+    """y11, y22, gp1, gp2, gn3 with each amplifier's G times n[k]: y11 holds -gn1 and -gp3, y22 -gn2."""
+    return (t["y11"] - (n["a1"] - 1) * t["gn1"] - (n["a3"] - 1) * t["gp3"],
+            t["y22"] - (n["a2"] - 1) * t["gn2"], n["a1"] * t["gp1"], n["a2"] * t["gp2"], n["a3"] * t["gn3"])
 
 
-def thd(b, vout_pp, f0_hz, points=256):
-    """THD (dB) of out for a sine at f0 with vout_pp peak-to-peak at out."""
-    theta = 2 * math.pi * np.arange(points) / points
-    hf = f0_hz * np.array(list(HARMONICS))
-    z32h, z33h, abuf_h, _ = node_impedances(b, hf)
-    out_h = np.zeros(len(hf), dtype=complex)
-    for k, (vp, vn) in input_phasors(b, vout_pp, f0_hz).items():
-        vd = np.real((vp - vn) * np.exp(1j * theta))
-        vc = np.real((vp + vn) / 2 * np.exp(1j * theta))
-        amp = b.amps[k]
-        if np.max(np.abs(vd)) > np.max(np.abs(amp.vid)):
-            raise ModelError(f"model thd: {k}'s input swing exceeds its DC sweep")
-        i = _curve(amp)(vd) * (1 + amp.gamma * vc)
-        i_h = (2 * np.fft.fft(i) / points)[list(HARMONICS)]
-        z = z33h if k == "a2" else z32h
-        out_h += abuf_h * z * i_h
+def operating_point(b, vout_pp, f0_hz):
+    """Phasors at f0 for vout_pp at out (out at phase 0), with each G scaled by its describing
+    function at its own input amplitude until the two agree.
+
+    Returns {"vin", "v2", "v3", "src": phasors, "vd": {k: differential input}, "n": {k: n}}.
+    """
+    if not b.drive:
+        raise ModelError("model: no block runs at the section's phasors")
+    t = _terms(b, f0_hz)
+    v3 = vout_pp / 2 / t["a_buf"]
+    n = {k: 1.0 + 0j for k in AMPLIFIERS}
+    for _ in range(SELF_STEPS):
+        y11, y22, gp1, gp2, gn3 = _scaled(t, n)
+        v2 = y22 * v3 / gp2
+        vin = (y11 * v2 - gn3 * v3) / gp1
+        vd = {"a1": vin - v2, "a2": v2 - v3, "a3": v2 - v3}
+        new = {k: b.drive[k].at(abs(vd[k]))[0] for k in AMPLIFIERS}
+        if max(abs(new[k] - n[k]) for k in AMPLIFIERS) < SELF_TOL:
+            return {"vin": vin, "v2": v2, "v3": v3, "src": vin * (1 + RS * t["yp1"]), "vd": vd, "n": new}
+        n = {k: n[k] + SELF_DAMPING * (new[k] - n[k]) for k in AMPLIFIERS}
+    raise ModelError(f"model: the describing functions at {vout_pp * 1e3:.4g} mVpp did not settle "
+                     f"in {SELF_STEPS} steps")
+
+
+def compression(b, vout_pp, f0_hz):
+    """Gain at f0 for vout_pp at out over the small-signal gain there (dB)."""
+    op = operating_point(b, vout_pp, f0_hz)
+    h = node_impedances(b, [f0_hz])[3][0]
+    return 20 * math.log10(vout_pp / 2 / abs(op["src"]) / abs(h))
+
+
+def thd(b, vout_pp, f0_hz):
+    """THD (dB) of out for a sine at f0 with vout_pp peak-to-peak at out.
+
+    Each amplifier's harmonic currents enter the nodes on its output and its inputs, and the
+    buffer adds its own harmonics at out. A harmonic
+    rides on the swing at f0, so the node impedances at h f0 take each G's average over the
+    cycle. Where the describing function is G (1 + k x^2), that average is G (1 + 2 k x^2), so
+    each G enters as 1 + 2 (n - 1) of itself.
+    """
+    op = operating_point(b, vout_pp, f0_hz)
+    h = np.array(list(HARMONICS))
+    t = _terms(b, f0_hz * h)
+    y11, y22, gp1, gp2, gn3 = _scaled(t, {k: 1 + 2 * (op["n"][k] - 1) for k in AMPLIFIERS})
+    det = y11 * y22 - gn3 * gp2
+    # v3 per amp into v2, into v3, and into vin behind the source resistor
+    z = {"v2": gp2 / det, "v3": y11 / det, "vin": RS / (1 + RS * t["yp1"]) * gp1 * gp2 / det}
+    out_h = np.zeros(h.size, dtype=complex)
+    for k in AMPLIFIERS:
+        vd = op["vd"][k]
+        for pin, c in b.drive[k].at(abs(vd))[1].items():
+            out_h += t["a_buf"] * z[budget.pin_node(k, pin)] * c * np.exp(1j * h * np.angle(vd))
+    out_h += b.drive["buf"].at(abs(op["v3"]))[1]["o"] * np.exp(1j * h * np.angle(op["v3"]))
     return 20 * math.log10(math.sqrt(np.sum(np.abs(out_h) ** 2)) / (vout_pp / 2))
 
 
 def largest_output(b, f0_hz):
     """Largest output (Vpp) at f0 with THD at THD_LIMIT_DB, and whether the swing limit set it.
 
-    The search stops at SWING_PP's top, or where an amplifier's input would leave its DC sweep.
+    The search stops at SWING_PP's top, or where an amplifier's input would leave its block runs.
     """
     lo, hi = SWING_PP
-    for k, (vp, vn) in input_phasors(b, 1.0, f0_hz).items():
-        hi = min(hi, 0.95 * np.max(np.abs(b.amps[k].vid)) / abs(vp - vn))
-    if hi <= lo:
-        raise ModelError(f"model: an amplifier's input leaves its DC sweep below {lo * 1e3:g} mVpp")
+
+    def inside(v):
+        try:
+            operating_point(b, v, f0_hz)
+        except OutOfRange:
+            return False
+        return True
+    if not inside(lo):
+        raise ModelError(f"model: an amplifier's input leaves its block runs below {lo * 1e3:g} mVpp")
+    if not inside(hi):
+        a, c = math.log(lo), math.log(hi)
+        while c - a > 1e-4:
+            m = 0.5 * (a + c)
+            a, c = (m, c) if inside(math.exp(m)) else (a, m)
+        hi = math.exp(a)
     f = lambda v: thd(b, v, f0_hz) - THD_LIMIT_DB    # noqa: E731
     if f(lo) >= 0:
         raise ModelError(f"model: THD above {THD_LIMIT_DB} dB already at {lo * 1e3:g} mVpp")
@@ -317,6 +416,7 @@ def figures(b):
         "phi1_deg": phi["a1"], "phi2_deg": phi["a2"], "phi3_deg": phi["a3"],
         "vl1_mv": imax["a1"]["vl"] * 1e3, "vl3_mv": imax["a3"]["vl"] * 1e3,
         "c1_pf": b.c1 * 1e12, "c2_pf": b.c2 * 1e12, "buf_gain": abs(b.buf_gain),
+        "gamma1_per_v": a1.gamma, "gamma2_per_v": a2.gamma, "gamma3_per_v": a3.gamma,
     }
     if not ss["stable"]:
         return out
@@ -325,6 +425,7 @@ def figures(b):
     vmax_pp, swing_limited = largest_output(b, f0_hz)
     out.update({
         "vn_uv": vn * 1e6, "thd_100mvpp_db": thd(b, 0.1, f0_hz),
+        "compress_100mvpp_db": compression(b, 0.1, f0_hz),
         "vmax_mvpp": vmax_pp * 1e3, "swing_limited": float(swing_limited),
         "dr_db": 20 * math.log10(vmax_pp / (2 * math.sqrt(2)) / vn),
     })
@@ -474,7 +575,59 @@ def read_blocks(directory, log_text, wire_v2=0.0, wire_v3=0.0, temp_c=27.0):
     if not (c1 > 0 and c2 > 0):
         raise ModelError(f"model: capacitors not positive ({c1:.4g}, {c2:.4g} F)")
     return Blocks(amps, c1, c2, found[("Y", "buf_gain")], found[("Y", "buf_yin")], bf, bv,
-                  wire_v2, wire_v3, temp_c)
+                  wire_v2, wire_v3, temp_c, read_drive(directory))
+
+
+def drive_tables(unit, runs):
+    """Each amplifier's Drive from budget.read_blocks' runs, and the buffer's against |v3| with
+    its output's harmonics as c["o"]; unit: phasors per volt of out peak."""
+    h = np.array(list(HARMONICS))
+    amplitudes = sorted(runs["buf"])
+    v3 = np.array([unit["v3"] * a / 2e3 for a in amplitudes])
+    turn = np.exp(-1j * np.outer(np.angle(v3), h))
+    drives = {"buf": Drive(np.abs(v3), np.ones(v3.size) + 0j,
+                           {"o": np.array([runs["buf"][a][1:] for a in amplitudes]) * turn})}
+    for k in AMPLIFIERS:
+        inp, inn, _ = budget.CONNECT[k]
+        per_volt = unit[inp] - unit[inn]
+        g = runs[k]["iss"] / per_volt
+        amplitudes = sorted(runs[k]["pins"])
+        vd = np.array([per_volt * a / 2e3 for a in amplitudes])
+        x = np.abs(vd)
+        if x.size < 2 or np.any(np.diff(x) <= 0):
+            raise ModelError(f"model: {k}'s block runs do not rise in amplitude")
+        turn = np.exp(-1j * np.outer(np.angle(vd), h))
+        pins = [runs[k]["pins"][a] for a in amplitudes]
+        n = np.array([p["o"][0] for p in pins]) / vd / g
+        drives[k] = Drive(x, n, {pin: np.array([p[pin][1:] for p in pins]) * turn for pin in budget.PINS})
+    return drives
+
+
+def read_drive(directory):
+    """Drive tables from the section and driven-block decks' logs and records in directory.
+
+    drive_decks has checked the section deck's f0 against its AC sweep when it ran."""
+    try:
+        texts = [open(os.path.join(directory, n + ".log")).read() for n in ("model_section", "model_drive")]
+        f0, phasors = budget.read_phasors(texts[0])
+        runs = budget.read_blocks(directory, texts[1], f0, DRIVE_MVPP, as_section=True)
+    except (budget.BudgetError, OSError) as exc:
+        raise ModelError(f"model: {exc}") from exc
+    return drive_tables(budget.drive_phasors(phasors, 2.0), runs)
+
+
+def drive_decks(workdir, header, netlist, root):
+    """The section's AC with its phasors at f0 (the ac bench's deck, so ac.txt too), then
+    A1, A2, A3 and the buffer on one bank, as in the section, driven with those phasors at
+    DRIVE_MVPP on every port: a held output would miss its own swing against its signal current."""
+    try:
+        text = budget.section_deck(header, netlist, root)
+        f0, phasors, _ = budget.read_section(workdir, ngspice(workdir, "model_section", text))
+        text = budget.blocks_deck(header, netlist, f0, budget.drive_phasors(phasors, 2.0), DRIVE_MVPP,
+                                  as_section=True)
+    except budget.BudgetError as exc:
+        raise ModelError(f"model: {exc}") from exc
+    ngspice(workdir, "model_drive", text)
 
 
 WIRE = re.compile(r"^\s*cw_(v2|v3)\s+\S+\s+\S+\s+([0-9.]+)f\s*$", re.I | re.M)
@@ -486,19 +639,6 @@ def section_wire_loads(text):
     if set(loads) != {"v2", "v3"}:
         raise ModelError("model: the section's wire loads on v2 and v3 are not both found")
     return loads["v2"], loads["v3"]
-
-
-def ac_deck(header, netlist, root):
-    """The ac bench (benches/ac.sp) with the corner's header, netlist and the section's top."""
-    body = open(os.path.join(root, "benches", "ac.sp")).read().splitlines()
-    include = ".include cells/nerlock.spice"
-    if include not in body:
-        raise ModelError("model: benches/ac.sp no longer includes cells/nerlock.spice")
-    lines = ["Nerlock model: the section's AC response at this corner (the ac bench)",
-             f".include {header}", f".include {netlist}",
-             f".include {os.path.join(root, 'cells', 'nerlock.spice')}"]
-    lines += [line for line in body[1:] if line.strip() != include]
-    return "\n".join(lines) + "\n"
 
 
 def ngspice(workdir, name, text):
@@ -528,12 +668,14 @@ def main():
     try:
         wires = section_wire_loads(open(os.path.join(root, "cells", "nerlock.spice")).read())
         log = ngspice(workdir, "model_blocks", blocks_deck(header, netlist))
+        drive_decks(workdir, header, netlist, root)
         b = read_blocks(workdir, log, *wires, temp_c=float(temp))
-        ngspice(workdir, "model_ac", ac_deck(header, netlist, root))
         cols = read_wrdata(os.path.join(workdir, "ac.txt"))
         ac = measure_ac(_column(cols, "frequency", "ac.txt"), _column(cols, "h", "ac.txt", True))
         fig = figures(b)
-    except (ModelError, MeasureError, OSError) as exc:
+        fig.update(largesignal.figures(b, F_BLOCK, VCM, os.environ.get("SIGNOFF_VDD"),
+                                       os.path.join(root, "benches", "step.sp")))
+    except (ModelError, MeasureError, OSError, largesignal.LargeSignalError) as exc:
         print(f"model: FAILED: {exc}", file=sys.stderr)
         return 1
     if "dr_db" not in fig:

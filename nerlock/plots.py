@@ -4,7 +4,8 @@
 the ac, step and noise records that `signoff sim signoff/nerlock.toml BENCH --corner tt
 --samples 0` left under build/signoff/, and the record's runs under build/signoff/record/,
 and writes doc/ac_tt.png, doc/step_tt.png, doc/noise_tt.png, doc/ac_corners.png and
-doc/thd_amplitude.png. The PNGs are generated files, committed with this generator; each
+doc/thd_amplitude.png (THD, and the gain at f0 against the small-signal gain, against
+amplitude). The PNGs are generated files, committed with this generator; each
 names in its title the bench, corner and run that made it.
 """
 import argparse
@@ -123,28 +124,40 @@ def plot_thd_amplitude(build, runs, corners, out):
                            record.model_record(runs, sims, corner, root)[1]))
     except record.RecordError as e:
         raise MeasureError(f"plots: {e}") from None
-    fig, ax = plt.subplots(figsize=(6, 3.5))
+    fig, (ax, a2) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
+                                 gridspec_kw={"height_ratios": (3, 2)})
     for corner, points, mod in curves:
         met = [p for p in points if p["reached"]]
         line, = ax.semilogx([p["out_mvpp"] for p in met], [p["thd_db"] for p in met],
                             "o-", ms=4, lw=0.9, label=corner)
         ax.semilogx(record.THD_TARGETS_MVPP, [mod["thd"][t] for t in record.THD_TARGETS_MVPP],
                     "--", lw=0.9, color=line.get_color(), label=f"{corner}, model")
+        a2.semilogx([p["out_mvpp"] for p in met], [p["gain_db"] for p in met], "o-", ms=4,
+                    lw=0.9, color=line.get_color(), label=corner)
         # a missed target shows at the amplitude it reached, hollow
         missed = [p for p in points if not p["reached"] and not p["unmeasured"]]
         if missed:
             ax.semilogx([p["out_mvpp"] for p in missed], [p["thd_db"] for p in missed], "o",
                         ms=4, mfc="none", color=line.get_color(), label=f"{corner}, missed")
+        missed = [p for p in points if not p["reached"]]
+        if missed:
+            a2.semilogx([p["out_mvpp"] for p in missed], [p["gain_db"] for p in missed], "o",
+                        ms=4, mfc="none", color=line.get_color())
     ax.axhline(-40.0, color="k", lw=0.6, ls=":", label="thd row limit at 100 mVpp")
-    ax.set_xticks(record.THD_TARGETS_MVPP)
-    ax.xaxis.set_major_formatter(ticker.ScalarFormatter())
-    ax.xaxis.set_minor_formatter(ticker.NullFormatter())
-    ax.set_xlabel("output amplitude at f0 (mVpp)")
     ax.set_ylabel("THD (dB)")
     ax.legend(loc="upper left", fontsize=7, ncol=2)
     ax.grid(True, which="both", alpha=0.3)
-    ax.set_title(f"THD against amplitude, thd_sweep bench (dashed: model), extracted core\n"
-                 f"runs {os.path.join(sims, 'thd_sweep_CORNER')} and model_CORNER", fontsize=9)
+    ax.set_title(f"THD and gain against amplitude, thd_sweep bench (dashed: model), extracted "
+                 f"core\nruns {os.path.join(sims, 'thd_sweep_CORNER')} and model_CORNER",
+                 fontsize=9)
+    a2.axhline(0.0, color="k", lw=0.6)
+    a2.set_xticks(record.THD_TARGETS_MVPP)
+    a2.xaxis.set_major_formatter(ticker.ScalarFormatter())
+    a2.xaxis.set_minor_formatter(ticker.NullFormatter())
+    a2.set_xlabel("output amplitude at f0 (mVpp)")
+    a2.set_ylabel("gain over |H(f0)| (dB)")
+    a2.legend(loc="lower left", fontsize=7)
+    a2.grid(True, which="both", alpha=0.3)
     _save(fig, out)
 
 

@@ -3,6 +3,8 @@
 `make record` runs each record through `signoff sim` and keeps, in build/record, for each
 run NAME: NAME.cmd (the command), NAME.date (`date` at its start), NAME.seconds (wall
 time), NAME.rc (exit status) and NAME.log. The run itself is in build/signoff/record/NAME.
+The runs irefPCT_low and irefPCT_high take the bench reference to the ends of +/-PCT %;
+`--iref-next` tells `make record` which tolerance to run next.
 Any missing, failed or garbled input stops the generator with a message and exit status 1.
 """
 import argparse
@@ -26,6 +28,9 @@ F0_RANGE_KHZ = (8.0, 12.0)
 Q_ROWS = ("q_mismatch", "q_mismatch_corners")
 F0_ROWS = ("f0_mismatch",)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+IREF_ENDS = ("low", "high")
+IREF_PARAM = "irefscale"
+IREF_MAX_PCT = 20
 
 
 class RecordError(Exception):
@@ -69,6 +74,16 @@ def thd_at(t, out, target_mvpp=None):
     return figures
 
 
+def gain_change_db(out_mvpp, drive_mv, h_f0):
+    """Gain at f0 (out's fundamental over the drive's amplitude) against the small-signal
+    |H(f0)|, in dB; out_mvpp is peak to peak and drive_mv is the drive's peak."""
+    for name, value in (("out's fundamental", out_mvpp), ("the drive", drive_mv),
+                        ("|H(f0)|", h_f0)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"gain: {name} is {value:g}, expected a positive number")
+    return 20.0 * math.log10(out_mvpp / (2.0 * drive_mv) / h_f0)
+
+
 # ---------------------------------------------------------------------------
 # Readers
 # ---------------------------------------------------------------------------
@@ -80,11 +95,14 @@ def _read_text(path):
         return fh.read()
 
 
-def read_run(runs, name):
-    """Command, date, wall time and log of run NAME; fails unless it exited 0."""
+def read_run(runs, name, missed_ok=False):
+    """Command, date, wall time and log of run NAME; fails unless it exited 0.
+
+    signoff sim exits 1 when a row misses its limits. With missed_ok such a run is read, and
+    the caller must find the samples that missed."""
     base = os.path.join(runs, name)
     rc = _read_text(base + ".rc").strip()
-    if rc != "0":
+    if rc != "0" and not (missed_ok and rc == "1"):
         raise RecordError(f"{base}.rc: run {name} exited with {rc!r}; see {base}.log")
     seconds = _read_text(base + ".seconds").strip()
     if not seconds.isdigit():
@@ -100,7 +118,14 @@ def read_run(runs, name):
     if not m:
         raise RecordError(f"{base}.log: no line says which cells ran as schematics")
     return {"name": name, "command": command, "date": date, "seconds": int(seconds),
-            "schematic": m.group(1).strip()}
+            "schematic": m.group(1).strip(), "rc": int(rc)}
+
+
+def _missed_explained(run, outside):
+    """A run that exited 1 must have samples outside its rows' limits."""
+    if run["rc"] and not outside:
+        raise RecordError(f"run {run['name']} exited with '{run['rc']}' with every sample "
+                          "inside its rows' limits; see its log")
 
 
 def read_figures(path, names):
@@ -192,7 +217,8 @@ def spread(x):
 def thd_record(runs, out_root, corner):
     run = read_run(runs, f"thd_sweep_{corner}")
     folder = os.path.join(out_root, run["name"], "spec", "thd_sweep", corner)
-    names = [f"{k}_{t}" for t in THD_TARGETS_MVPP for k in ("drive_mv", "reached")]
+    # hf0 is the deck's small-signal |out/src| at f0, printed by its meas line
+    names = ["hf0"] + [f"{k}_{t}" for t in THD_TARGETS_MVPP for k in ("drive_mv", "reached")]
     figures = read_figures(os.path.join(folder, "run.log"), names)
     points = []
     for target in THD_TARGETS_MVPP:
@@ -212,23 +238,147 @@ def thd_record(runs, out_root, corner):
                 raise RecordError(f"{path}: {e}") from None
             # a missed target's record may be too distorted to measure; the miss stands
             point.update(unmeasured=str(e), out_mvpp=fundamental_mvpp(t, out))
+        try:
+            point["gain_db"] = gain_change_db(point["out_mvpp"], point["drive_mv"],
+                                              figures["hf0"])
+        except MeasureError as e:
+            raise RecordError(f"{folder}/run.log: {e}") from None
+        point["gain"] = point["out_mvpp"] / (2.0 * point["drive_mv"])
+        point["h_f0"] = figures["hf0"]
         points.append(point)
     return run, points
 
 
+def _outside(x, limits):
+    return int(np.sum((x < limits[0]) | (x > limits[1])))
+
+
 def mismatch_record(runs, out_root, corner, count=SAMPLES):
-    run = read_run(runs, f"ac300_{corner}")
+    run = read_run(runs, f"ac300_{corner}", missed_ok=True)
     path = os.path.join(out_root, run["name"], "spec", "values.csv")
     rows = read_values(path)
     q = sample_values(rows, Q_ROWS, corner, count, path)
     f0 = sample_values(rows, F0_ROWS, corner, count, path)
     qs, fs = spread(q), spread(f0)
-    return run, {
-        "count": count, "q": qs, "f0": fs,
+    figures = {
+        "count": count, "q": qs, "f0": fs, "f0_samples": f0,
         "sigma_1_alpha": qs["sigma"] / (2.0 * qs["mean"] ** 2),
-        "q_out": int(np.sum((q < Q_RANGE[0]) | (q > Q_RANGE[1]))),
-        "f0_out": int(np.sum((f0 < F0_RANGE_KHZ[0]) | (f0 > F0_RANGE_KHZ[1]))),
+        "q_out": _outside(q, Q_RANGE), "f0_out": _outside(f0, F0_RANGE_KHZ),
     }
+    _missed_explained(run, figures["q_out"] + figures["f0_out"])
+    return run, figures
+
+
+def iref_values(rows, count, path):
+    """Corner, reference scale and per-sample Q and f0 of an ac run made with --at irefscale=S."""
+    pattern = re.compile(rf"(\w+) {IREF_PARAM}=(\S+) sample \d+")
+    found = {m.groups() for _, where, _ in rows if (m := pattern.fullmatch(where))}
+    if len(found) != 1:
+        raise RecordError(f"{path}: samples at {len(found)} pairs of corner and {IREF_PARAM}, "
+                          "expected one")
+    corner, text = found.pop()
+    if corner not in CORNERS:
+        raise RecordError(f"{path}: corner {corner} is not one of {', '.join(CORNERS)}")
+    try:
+        scale = float(text)
+    except ValueError:
+        raise RecordError(f"{path}: {IREF_PARAM}={text} is not a number") from None
+    if not (math.isfinite(scale) and scale > 0):
+        raise RecordError(f"{path}: {IREF_PARAM}={text} is not a positive number")
+    where = f"{corner} {IREF_PARAM}={text}"
+    return (corner, scale, sample_values(rows, Q_ROWS, where, count, path),
+            sample_values(rows, F0_ROWS, where, count, path))
+
+
+def iref_run(runs, out_root, pct, end, count=SAMPLES):
+    """Run irefPCT_END: 300 samples of ac with the reference at one end of +/-PCT %."""
+    run = read_run(runs, f"iref{pct}_{end}", missed_ok=True)
+    path = os.path.join(out_root, run["name"], "spec", "values.csv")
+    corner, scale, q, f0 = iref_values(read_values(path), count, path)
+    expected = 1.0 - pct / 100.0 if end == "low" else 1.0 + pct / 100.0
+    if abs(scale - expected) > 1e-9:
+        raise RecordError(f"{path}: {IREF_PARAM} is {scale:g}, but run {run['name']} is the "
+                          f"{end} end of +/-{pct} %, {expected:g}")
+    figures = {"pct": pct, "end": end, "corner": corner, "scale": scale, "f0_samples": f0,
+               "f0": spread(f0), "f0_out": _outside(f0, F0_RANGE_KHZ),
+               "q_out": _outside(q, Q_RANGE)}
+    _missed_explained(run, figures["q_out"] + figures["f0_out"])
+    return run, figures
+
+
+def iref_tested(runs):
+    """Whole percents of the irefPCT_low and irefPCT_high runs under runs; both ends each."""
+    if not os.path.isdir(runs):
+        raise RecordError(f"{runs} is missing: run `make record` first")
+    ends = {}
+    for name in os.listdir(runs):
+        m = re.fullmatch(r"iref(\d+)_(\w+)\.cmd", name)
+        if m:
+            ends.setdefault(int(m.group(1)), set()).add(m.group(2))
+    for pct, found in sorted(ends.items()):
+        if found != set(IREF_ENDS) or not 1 <= pct <= IREF_MAX_PCT:
+            raise RecordError(f"{runs}: runs of +/-{pct} % of iref at the ends "
+                              f"{', '.join(sorted(found))}, expected iref{pct}_low and "
+                              f"iref{pct}_high, 1 to {IREF_MAX_PCT} %")
+    return sorted(ends)
+
+
+def iref_corners(mismatch):
+    """The corners of the lowest and of the highest f0 in the nominal-reference samples."""
+    low = min(mismatch, key=lambda c: c[2]["f0"]["min"])[0]
+    high = max(mismatch, key=lambda c: c[2]["f0"]["max"])[0]
+    return low, high
+
+
+def iref_tolerance(mismatch, held):
+    """Widest whole-percent tolerance of iref found so far, and the next one to run.
+
+    mismatch: [(corner, run, figures)] at the nominal reference; held: {pct: True when every
+    sample at both ends stays inside f0 8-12 kHz}. f0 rises with iref, so a tolerance that
+    fails makes every wider one fail. Returns (widest, next): next is None once widest + 1
+    has failed, and widest is None when the nominal reference already fails.
+    """
+    if any(m["f0_out"] for _, _, m in mismatch):
+        return None, None
+    held = {0: True, **held}
+    widest = max(p for p, ok in held.items() if ok)
+    narrower = sorted(p for p, ok in held.items() if not ok and p < widest)
+    if narrower:
+        raise RecordError(f"iref: +/-{narrower[0]} % fails but +/-{widest} % holds")
+    failed = [p for p, ok in held.items() if not ok]
+    if failed and min(failed) == widest + 1:
+        return widest, None
+    if failed:
+        return widest, min(failed) - 1
+    if widest > 0:
+        return widest, widest + 1
+    # first step: f0 taken one for one with iref from the nominal extremes
+    fmin = min(m["f0"]["min"] for _, _, m in mismatch)
+    fmax = max(m["f0"]["max"] for _, _, m in mismatch)
+    margin = min(1.0 - F0_RANGE_KHZ[0] / fmin, F0_RANGE_KHZ[1] / fmax - 1.0)
+    return widest, max(1, math.floor(100.0 * margin))
+
+
+def iref_record(runs, out_root, mismatch):
+    """The runs of every tested tolerance, checked against the nominal samples' corners."""
+    low, high = iref_corners(mismatch)
+    nominal = {corner: m for corner, _, m in mismatch}
+    tested = []
+    for pct in iref_tested(runs):
+        for end, corner in zip(IREF_ENDS, (low, high)):
+            run, fig = iref_run(runs, out_root, pct, end)
+            if fig["corner"] != corner:
+                raise RecordError(f"run {run['name']} is at {fig['corner']}, but the {end} end "
+                                  f"belongs at {corner}")
+            # the same seeds give the same samples, so each sample is its own reference
+            ratio = fig["f0_samples"] / nominal[corner]["f0_samples"]
+            fig["sensitivity"] = spread(np.log(ratio) / math.log(fig["scale"]))
+            tested.append((run, fig))
+    held = {}
+    for _, fig in tested:
+        held[fig["pct"]] = held.get(fig["pct"], True) and fig["f0_out"] == 0
+    widest, step = iref_tolerance(mismatch, held)
+    return {"low": low, "high": high, "tested": tested, "widest": widest, "next": step}
 
 
 def ac_record(runs, out_root, corner):
@@ -287,9 +437,47 @@ def _views(runs):
     return views.pop()
 
 
-def write_markdown(thd, mismatch, ac, models=()):
-    """thd, mismatch, ac, models: lists of (corner, run, figures)."""
+def iref_lines(iref):
+    low, high = iref["low"], iref["high"]
+    out = ["## f0 against the reference's tolerance", "",
+           "f0 follows iref. The ac bench runs the same 300 fixed-seed samples with the bench "
+           f"reference scaled by {IREF_PARAM} (`--at {IREF_PARAM}=S`), the low end of each "
+           f"tolerance at {low}, where f0 is lowest, and the high end at {high}, where it is "
+           "highest. The search starts from the whole percent that the nominal extremes allow "
+           "with f0 taken one for one with iref, and widens or narrows by one percent until one "
+           "tolerance holds and the next fails. The sensitivity is d ln f0 / d ln iref of each "
+           "sample against its own f0 at the nominal reference.", "",
+           "| tolerance | end | corner | iref scale | f0 min (kHz) | f0 max (kHz) "
+           "| outside f0 8-12 kHz | sensitivity mean (min-max) |",
+           "|---|---|---|---|---|---|---|---|"]
+    for _, fig in iref["tested"]:
+        f, k = fig["f0"], fig["sensitivity"]
+        out.append(f"| +/-{fig['pct']} % | {fig['end']} | {fig['corner']} | {fig['scale']:.2f} "
+                   f"| {f['min']:.3f} | {f['max']:.3f} | {fig['f0_out']} of {SAMPLES} "
+                   f"| {k['mean']:.3f} ({k['min']:.3f}-{k['max']:.3f}) |")
+    out.append("")
+    widest = iref["widest"]
+    if widest is None:
+        out.append("At the nominal reference some samples already leave f0 8-12 kHz, so no "
+                   "tolerance of iref keeps every sample inside.")
+    else:
+        failed = [fig for _, fig in iref["tested"] if fig["pct"] == widest + 1]
+        out.append("The widest whole-percent tolerance of iref that keeps every sample inside "
+                   + (f"f0 8-12 kHz is +/-{widest} %." if widest else
+                      "f0 8-12 kHz is under 1 %."))
+        for fig in failed:
+            if fig["f0_out"]:
+                edge = fig["f0"]["min"] if fig["end"] == "low" else fig["f0"]["max"]
+                out.append(f"At +/-{widest + 1} % {fig['f0_out']} of {SAMPLES} samples at "
+                           f"{fig['corner']} leave it ({edge:.3f} kHz at the {fig['end']} end).")
+    out += [""] + _runs_lines([r for r, _ in iref["tested"]]) + [""]
+    return out
+
+
+def write_markdown(thd, mismatch, ac, models, iref):
+    """thd, mismatch, ac, models: lists of (corner, run, figures); iref: iref_record's."""
     all_runs = [r for part in (thd, mismatch, ac, models) for _, r, _ in part]
+    all_runs += [r for r, _ in iref["tested"]]
     out = ["# Nerlock long record", "",
            "This file is generated by nerlock/record.py (`make record`) from the runs under "
            "build/signoff/record. Every run simulates A1/A2, A3 and the capacitor pair from "
@@ -300,10 +488,12 @@ def write_markdown(thd, mismatch, ac, models=()):
             "The thd_sweep bench drives the section at its own f0 through 50 kOhm into 2 pF "
             "after a power-up ramp, and rescales the drive until out's fundamental is within "
             "0.5 % of each target (at most 10 runs, at most 0.5 V peak). THD is harmonics 2 to "
-            "9 of a 10-period record, as in the thd bench.", "",
+            "9 of a 10-period record, as in the thd bench. The gain is out's fundamental over "
+            "the drive's amplitude, and its change is against the small-signal |out/src| at f0 "
+            "from the same deck's AC analysis.", "",
             "| corner | target (mVpp) | out (mVpp) | drive (mV peak) | THD (dB) | HD2 (dB) "
-            "| HD3 (dB) | target |",
-            "|---|---|---|---|---|---|---|---|"]
+            "| HD3 (dB) | gain | gain change (dB) | target |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     misses = []
     for corner, _, points in thd:
         for p in points:
@@ -313,7 +503,7 @@ def write_markdown(thd, mismatch, ac, models=()):
             else:
                 figures = f"{p['thd_db']:.1f} | {p['hd2_db']:.1f} | {p['hd3_db']:.1f}"
             out.append(f"| {corner} | {p['target']} | {p['out_mvpp']:.1f} | {p['drive_mv']:.3f} "
-                       f"| {figures} | {state} |")
+                       f"| {figures} | {p['gain']:.3f} | {p['gain_db']:.2f} | {state} |")
             if p["reached"]:
                 continue
             miss = (f"At {corner} the {p['target']} mVpp target was missed. The last run, at "
@@ -330,7 +520,14 @@ def write_markdown(thd, mismatch, ac, models=()):
     left = [c for c in CORNERS if c not in done]
     if left:
         out += [f"The sweep was not run at {' and '.join(left)}.", ""]
-    out += _runs_lines([r for _, r, _ in thd]) + [""]
+    out += ["The next table gives the gain at f0 against the small-signal gain, in dB, at each "
+            "target. A missed target shows the gain at the amplitude it reached.", "",
+            "| corner | small-signal |H(f0)| | " + " | ".join(f"{t} mVpp" for t in THD_TARGETS_MVPP)
+            + " |", "|---|---|" + "---|" * len(THD_TARGETS_MVPP)]
+    for corner, _, points in thd:
+        out.append(f"| {corner} | {points[0]['h_f0']:.3f} | "
+                   + " | ".join(f"{p['gain_db']:.2f}" for p in points) + " |")
+    out += [""] + _runs_lines([r for _, r, _ in thd]) + [""]
 
     out += ["## The model against the THD sweep", "",
             "The model (nerlock/model.py) takes each amplifier's DC curve and G's common-mode "
@@ -373,6 +570,8 @@ def write_markdown(thd, mismatch, ac, models=()):
                    f"| {m['q_out']} of {m['count']} | {m['f0_out']} of {m['count']} |")
     out += [""] + _runs_lines([r for _, r, _ in mismatch]) + [""]
 
+    out += iref_lines(iref)
+
     out += ["## AC response at three corners", "",
             "These runs have no mismatch. Their curves are in doc/ac_corners.png "
             "(`make plots`).", "",
@@ -381,6 +580,22 @@ def write_markdown(thd, mismatch, ac, models=()):
         out.append(f"| {corner} | {a['f0']:.3f} | {a['q']:.3f} |")
     out += [""] + _runs_lines([r for _, r, _ in ac]) + [""]
     return "\n".join(out)
+
+
+def iref_next(runs, sims):
+    try:
+        mismatch = [(c, *mismatch_record(runs, sims, c)) for c in CORNERS]
+        iref = iref_record(runs, sims, mismatch)
+    except (RecordError, MeasureError) as e:
+        print(f"record: FAILED: {e}", file=sys.stderr)
+        return 1
+    pct = iref["next"]
+    if pct is not None:
+        if pct > IREF_MAX_PCT:
+            print(f"record: FAILED: iref tolerance search passed {IREF_MAX_PCT} %", file=sys.stderr)
+            return 1
+        print(f"{pct} {iref['low']} {1 - pct / 100:.2f} {iref['high']} {1 + pct / 100:.2f}")
+    return 0
 
 
 def main(argv=None):
@@ -393,7 +608,12 @@ def main(argv=None):
                    help="corners of the model runs, separated by spaces (none leaves them out)")
     p.add_argument("--root", default=".", help="the project, for the section's wire loads")
     p.add_argument("--out", default="doc/record.md")
+    p.add_argument("--iref-next", action="store_true",
+                   help="print the next tolerance of iref to run (percent, then the low end's "
+                   "corner and scale and the high end's), nothing once the widest is found")
     a = p.parse_args(argv)
+    if a.iref_next:
+        return iref_next(a.runs, a.sims)
     thd_corners = a.thd_corners.split()
     model_corners = a.model_corners.split()
     unknown = [c for c in thd_corners + model_corners if c not in CORNERS]
@@ -406,7 +626,11 @@ def main(argv=None):
         mismatch = [(c, *mismatch_record(a.runs, a.sims, c)) for c in CORNERS]
         ac = [(c, *ac_record(a.runs, a.sims, c)) for c in CORNERS]
         models = [(c, *model_record(a.runs, a.sims, c, a.root)) for c in model_corners]
-        text = write_markdown(thd, mismatch, ac, models)
+        iref = iref_record(a.runs, a.sims, mismatch)
+        if iref["next"] is not None:
+            raise RecordError(f"the iref runs do not bracket the widest tolerance: +/-"
+                              f"{iref['next']} % is still to run (make record runs it)")
+        text = write_markdown(thd, mismatch, ac, models, iref)
     except (RecordError, MeasureError) as e:
         print(f"record: FAILED: {e}", file=sys.stderr)
         return 1

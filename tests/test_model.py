@@ -5,6 +5,8 @@ import math
 import numpy as np
 import pytest
 
+from scipy.optimize import brentq
+
 from nerlock import model as M
 
 G = 0.63e-6
@@ -23,12 +25,30 @@ def amplifier(g, vl=0.3, phi_deg=0.0, gamma=0.0, noise=1e-30, curve=None):
     return M.Amplifier(y, vid, iout, gamma, f, np.full_like(f, noise))
 
 
-def section(g3_ratio=1.75, phi_deg=0.0, vl3=0.12, noise=1e-30, curve=None, gamma=0.0):
-    amps = {"a1": amplifier(G, phi_deg=phi_deg, curve=curve, gamma=gamma, noise=noise),
-            "a2": amplifier(G, phi_deg=phi_deg, curve=curve, gamma=gamma, noise=noise),
-            "a3": amplifier(g3_ratio * G, vl=vl3, curve=curve, gamma=gamma, noise=noise)}
+def drive(amp):
+    """Block runs of an amplifier driven by vd = x cos(wt) through its DC curve, no common mode."""
+    x = np.geomspace(2e-3, 0.8, 25)
+    theta = 2 * math.pi * np.arange(256) / 256
+    spectra = np.array([2 * np.fft.fft(np.interp(v * np.cos(theta), amp.vid, amp.iout)) / 256 for v in x])
+    quiet = np.full((x.size, 8), 1e-30 + 0j)
+    return M.Drive(x, spectra[:, 1] / x / amp.g, {"o": spectra[:, 2:10], "p": quiet, "n": quiet})
+
+
+def square_law(x, k):
+    """Block runs whose describing function is 1 + k x^2, with no harmonics."""
+    x = np.asarray(x, dtype=float)
+    quiet = np.full((x.size, 8), 1e-30 + 0j)
+    return M.Drive(x, 1 + k * x ** 2 + 0j, {"o": quiet, "p": quiet, "n": quiet})
+
+
+def section(g3_ratio=1.75, phi_deg=0.0, vl3=0.12, noise=1e-30, curve=None, drives_given=None):
+    amps = {"a1": amplifier(G, phi_deg=phi_deg, curve=curve, noise=noise),
+            "a2": amplifier(G, phi_deg=phi_deg, curve=curve, noise=noise),
+            "a3": amplifier(g3_ratio * G, vl=vl3, curve=curve, noise=noise)}
     f = np.logspace(math.log10(50), math.log10(200e3), 50)
-    return M.Blocks(amps, C, C, 1 + 0j, 0j, f, np.full_like(f, 1e-30), temp_c=27.0)
+    drives = {k: drive(amps[k]) for k in M.AMPLIFIERS} | {"buf": square_law([1e-3, 1.0], 0.0)}
+    drives |= drives_given or {}
+    return M.Blocks(amps, C, C, 1 + 0j, 0j, f, np.full_like(f, 1e-30), temp_c=27.0, drive=drives)
 
 
 # ---------------------------------------------------------------------------
@@ -130,14 +150,64 @@ def test_cubic_thd_rises_12_db_per_doubling():
     curve = lambda v: G * (v - v ** 3 / 0.5)   # noqa: E731
     b = section(curve=curve)
     f0 = M.small_signal(b)["f0_khz"] * 1e3
-    assert M.thd(b, 0.2, f0) - M.thd(b, 0.1, f0) == pytest.approx(20 * math.log10(4), abs=0.1)
+    assert M.thd(b, 0.1, f0) - M.thd(b, 0.05, f0) == pytest.approx(20 * math.log10(4), abs=0.1)
 
 
-def test_common_mode_slope_gives_6_db_per_doubling():
-    b = section(curve=lambda v: G * v, gamma=0.5)
+def test_square_law_gives_6_db_per_doubling():
+    b = section(curve=lambda v: G * (v + v ** 2 / 2))
     f0 = M.small_signal(b)["f0_khz"] * 1e3
-    assert M.thd(b, 0.2, f0) - M.thd(b, 0.1, f0) == pytest.approx(20 * math.log10(2), abs=0.1)
+    assert M.thd(b, 0.1, f0) - M.thd(b, 0.05, f0) == pytest.approx(20 * math.log10(2), abs=0.1)
     assert M.thd(section(curve=lambda v: G * v), 0.1, f0) < -150
+
+
+def test_expanding_a3_raises_the_gain_at_f0():
+    # A2 linear keeps |v2 - v3| = |v3| at f0 (w0 C = G), so A3 sees 50 mV at 100 mVpp and
+    # n3 = 1 + 8 * 0.05^2 = 1.02; Q goes from 1/(2 - 1.75) = 4 to 1/(2 - 1.75 n3) at the same f0
+    b = section(drives_given={"a1": square_law([1e-3, 1.0], 0.0), "a2": square_law([1e-3, 1.0], 0.0),
+                        "a3": square_law([1e-3, 1.0], 8.0)})
+    f0 = G / (2 * math.pi * C)
+    op = M.operating_point(b, 0.1, f0)
+    assert abs(op["vd"]["a3"]) == pytest.approx(0.05, rel=1e-9)
+    assert op["n"]["a3"] == pytest.approx(1.02, rel=1e-9)
+    assert M.compression(b, 0.1, f0) == pytest.approx(20 * math.log10(1 / (2 - 1.75 * 1.02) / 4), abs=1e-6)
+
+
+def test_expanding_a2_sets_a_known_gain_change():
+    # with G2' = n2 G, |v2 - v3| = |v3|/n2 at w0 C = G, so n2 = 1 + k (|v3|/n2)^2, and the biquad
+    # at w0 gives H = n2 / ((n2 - 1) + j (n2 - 0.75)) against Q = 4
+    k, a = 20.0, 0.1
+    b = section(drives_given={"a1": square_law([1e-3, 1.0], 0.0), "a2": square_law([1e-3, 1.0], k),
+                        "a3": square_law([1e-3, 1.0], 0.0)})
+    n2 = brentq(lambda n: n - 1 - k * (a / 2 / n) ** 2, 1.0, 2.0)
+    f0 = G / (2 * math.pi * C)
+    assert M.operating_point(b, a, f0)["n"]["a2"] == pytest.approx(n2, rel=1e-8)
+    expected = 20 * math.log10(abs(n2 / ((n2 - 1) + 1j * (n2 - 0.75))) / 4)
+    assert expected == pytest.approx(-1.173, abs=0.001)
+    assert M.compression(b, a, f0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_input_current_at_vin_reaches_out_through_the_source_resistor():
+    # A1 alone draws 2 f0 current q |vd1|^2 from vin. With w0 C = G, vin = 0.25j v3 and
+    # v2 = (1 + j) v3, so |vd1| = 1.25 |v3|; vin = RS i, and out/vin at 2 f0 is 1/(-3 + 0.5j).
+    x, q = np.array([1e-3, 1.0]), 1e-7
+    quiet = np.full((2, 8), 1e-30 + 0j)
+    a1 = M.Drive(x, np.ones(2) + 0j, {"o": quiet, "p": np.c_[q * x ** 2, quiet[:, 1:]], "n": quiet})
+    b = section(drives_given={"a1": a1, "a2": square_law(x, 0.0), "a3": square_law(x, 0.0)})
+    f0 = G / (2 * math.pi * C)
+    i2 = q * (1.25 * 0.05) ** 2
+    assert M.thd(b, 0.1, f0) == pytest.approx(20 * math.log10(M.RS * i2 / abs(-3 + 0.5j) / 0.05), abs=1e-6)
+
+
+def test_input_beyond_the_block_runs():
+    runs = square_law([1e-3, 0.02], 0.0)
+    with pytest.raises(M.OutOfRange):
+        runs.at(0.03)
+    b = section(drives_given={k: square_law([1e-3, 0.04], 0.0) for k in M.AMPLIFIERS})
+    f0 = M.small_signal(b)["f0_khz"] * 1e3
+    vmax, limited = M.largest_output(b, f0)
+    assert limited
+    widest = max(abs(v) for v in M.operating_point(b, vmax, f0)["vd"].values())
+    assert widest == pytest.approx(0.04, rel=1e-3)
 
 
 def test_figures_of_an_ideal_section():
@@ -206,3 +276,39 @@ def test_wire_loads_must_both_be_found():
 def test_command_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert M.main() == 2
+
+
+def test_drive_tables_turn_each_run_to_its_own_vd():
+    unit = {"vin": 0.25j, "v2": 1 + 1j, "v3": 1 + 0j, "out": 1 + 0j}
+    runs = {}
+    for k in M.AMPLIFIERS:
+        inp, inn, _ = M.budget.CONNECT[k]
+        per_volt = unit[inp] - unit[inn]
+        pins = {}
+        for a in (50.0, 100.0):
+            vd = per_volt * a / 2e3
+            turned = np.exp(1j * np.arange(2, 10) * np.angle(vd))
+            pins[a] = {"o": np.r_[1.05 * G * vd, 1e-10 * turned * np.exp(0.3j)],
+                       "p": np.r_[1e-9, 1e-12 * turned], "n": np.r_[1e-9, -1e-12 * turned]}
+        runs[k] = {"iss": G * per_volt, "pins": pins}
+    runs["buf"] = {a: np.r_[a / 2e3, 1e-7 * np.ones(8)] for a in (50.0, 100.0)}
+    drives = M.drive_tables(unit, runs)
+    assert drives["buf"].x == pytest.approx([0.025, 0.05])
+    assert drives["buf"].c["o"] == pytest.approx(np.full((2, 8), 1e-7 + 0j))
+    assert drives["a2"].x == pytest.approx([0.025, 0.05])
+    assert drives["a1"].x == pytest.approx([0.025 * abs(0.25j - 1 - 1j), 0.05 * abs(0.25j - 1 - 1j)])
+    assert drives["a1"].n == pytest.approx([1.05, 1.05])
+    assert np.angle(drives["a1"].c["o"]) == pytest.approx(np.full((2, 8), 0.3))
+    assert drives["a3"].c["n"] == pytest.approx(np.full((2, 8), -1e-12 + 0j))
+
+
+def test_garbled_or_missing_drive_records_fail(tmp_path):
+    with pytest.raises(M.ModelError, match="model_section.log"):
+        M.read_drive(str(tmp_path))
+    (tmp_path / "model_section.log").write_text("F f0 98o0\n")
+    (tmp_path / "model_drive.log").write_text("")
+    with pytest.raises(M.ModelError, match="garbled"):
+        M.read_drive(str(tmp_path))
+    (tmp_path / "model_section.log").write_text("F f0 9800\nP vin 1 0\nP v2 3.7 -3.8\nP v3 0 -3.8\n")
+    with pytest.raises(M.ModelError, match="missing, first: P out"):
+        M.read_drive(str(tmp_path))

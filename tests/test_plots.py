@@ -67,3 +67,16 @@ def test_missing_noise_fails(tmp_path):
 
 def test_unknown_plot_fails(tmp_path):
     assert plots.main(["--out", str(tmp_path), "bode"]) == 1
+
+
+def test_thd_amplitude_without_small_signal_gain_fails(tmp_path, capsys):
+    build = tmp_path / "b"
+    build.mkdir()
+    write_sim_records(build)
+    runs, sims = write_record_tree(build)
+    log = sims / "thd_sweep_tt" / "spec" / "thd_sweep" / "tt" / "run.log"
+    log.write_text("\n".join(ln for ln in log.read_text().splitlines()
+                             if not ln.startswith("hf0 ")) + "\n")
+    assert plots.main(plot_args(tmp_path, build, runs) + ["thd_amplitude"]) == 1
+    assert "no line for hf0" in capsys.readouterr().err
+    assert not (tmp_path / "thd_amplitude.png").exists()

@@ -1,10 +1,11 @@
 """nerlock.record: known answers from synthetic runs; a missing or garbled input fails."""
 import math
+import os
 
 import numpy as np
 import pytest
 
-from nerlock import measure, record
+from nerlock import budget, measure, model, record
 from nerlock.measure import MeasureError
 
 F0 = 9.8e3
@@ -42,40 +43,84 @@ def write_wrdata(path, names, columns):
             fh.write(" " + " ".join(f"{v:.10e}" for v in row) + "\n")
 
 
+H_F0 = 3.78
+
+
+def gain_change(target):
+    """The synthetic sweep's gain change at target mVpp, in dB: -0.25 at 25, -4 at 400."""
+    return -0.01 * target
+
+
 def write_thd_run(runs, sims, corner, missed=()):
+    """A sweep whose drive gives out with gain_change(target) against |H(f0)| = H_F0."""
     write_run(runs, f"thd_sweep_{corner}")
     folder = sims / f"thd_sweep_{corner}" / "spec" / "thd_sweep" / corner
     folder.mkdir(parents=True)
-    lines = []
+    lines = ["f0                  =  9.800000e+03", f"hf0                 =  {H_F0:.6e}"]
     for target in record.THD_TARGETS_MVPP:
         mvpp = 0.9 * target if target in missed else target
         t, out = sine_record(mvpp)
         write_wrdata(folder / f"thd_{target}.txt", ["time", "out"], [t, out])
-        lines += [f"drive_mv_{target} = {target / 7:.5g}", f"out_mvpp_{target} = {mvpp:.5g}",
+        drive_mv = mvpp / 2 / (H_F0 * 10 ** (gain_change(target) / 20))
+        lines += [f"drive_mv_{target} = {drive_mv:.8g}", f"out_mvpp_{target} = {mvpp:.5g}",
                   f"reached_{target} = {0 if target in missed else 1}"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
-def sample_figures(corner, count=record.SAMPLES):
+F0_CENTRE = {"tt": 9.8, "slow_cold": 8.55, "fast_hot": 11.55}
+SENSITIVITY = 0.96
+
+
+def sample_figures(corner, count=record.SAMPLES, outliers=False):
     rng = np.random.default_rng(len(corner))
     q = np.round(3.9 + 0.2 * rng.standard_normal(count), 5)
-    f0 = np.round(9.8 + 0.1 * rng.standard_normal(count), 5)
-    q[0], f0[1] = 6.7, 7.9
+    f0 = np.round(F0_CENTRE[corner] + 0.09 * rng.standard_normal(count), 5)
+    if outliers:
+        q[0], f0[1] = 6.7, 7.9
     return q, f0
 
 
-def write_ac300_run(runs, sims, corner):
-    write_run(runs, f"ac300_{corner}")
-    folder = sims / f"ac300_{corner}" / "spec"
+def write_values(folder, where, q, f0):
     folder.mkdir(parents=True)
-    q, f0 = sample_figures(corner)
-    lines = ["row,where,value,unit,netlist", f"f0,{corner},9.8,kHz,schematic",
-             f"q,{corner},3.9,,schematic"]
+    lines = ["row,where,value,unit,netlist", f"f0,{where},{np.median(f0):.6g},kHz,schematic",
+             f"q,{where},3.9,,schematic"]
     for row, values, unit in (("q_mismatch", q, ""), ("q_mismatch_corners", q, ""),
                               ("f0_mismatch", f0, "kHz")):
-        lines += [f"{row},{corner} sample {k},{v:.10g},{unit},schematic"
+        lines += [f"{row},{where} sample {k},{v:.10g},{unit},schematic"
                   for k, v in enumerate(values, start=1)]
     (folder / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def write_ac300_run(runs, sims, corner, outliers=False):
+    write_run(runs, f"ac300_{corner}")
+    write_values(sims / f"ac300_{corner}" / "spec", corner, *sample_figures(corner,
+                                                                         outliers=outliers))
+
+
+def iref_scale(pct, end):
+    return 1 - pct / 100 if end == "low" else 1 + pct / 100
+
+
+def write_iref_run(runs, sims, pct, end, corner=None, scale=None):
+    """300 samples with f0 moved by the reference scale to the power SENSITIVITY."""
+    corner = corner or {"low": "slow_cold", "high": "fast_hot"}[end]
+    scale = iref_scale(pct, end) if scale is None else scale
+    q, f0 = sample_figures(corner)
+    write_run(runs, f"iref{pct}_{end}")
+    write_values(sims / f"iref{pct}_{end}" / "spec", f"{corner} irefscale={scale:g}", q,
+                 np.round(f0 * scale ** SENSITIVITY, 5))
+
+
+def widest_tolerance():
+    """The tolerance by brute force over the synthetic samples."""
+    widest = 0
+    for pct in range(1, 20):
+        low = sample_figures("slow_cold")[1] * iref_scale(pct, "low") ** SENSITIVITY
+        high = sample_figures("fast_hot")[1] * iref_scale(pct, "high") ** SENSITIVITY
+        if low.min() < 8 or high.max() > 12:
+            return widest
+        widest = pct
+    raise AssertionError("no tolerance fails")
 
 
 def write_ac_run(runs, sims, corner):
@@ -114,10 +159,42 @@ def write_model_run(runs, sims, corner):
     w = 2 * math.pi * 10e3
     lines += [f"Y c1 0 {w * 8e-12}", f"Y c2 0 {w * 8e-12}", "Y buf_yin 0 0", "Y buf_gain 0.996 0"]
     (folder / "model_blocks.log").write_text("\n".join(lines) + "\n")
+    write_drive_records(folder, g, vl)
 
 
-def write_record_tree(root, thd_corners=("tt",), missed=()):
-    """Every input of `make record` for the given THD corners; returns (runs, sims)."""
+def write_drive_records(folder, g, vl, f0=10e3):
+    """The model bench's section and driven-block records for tanh amplifiers at the ideal
+    section's phasors per volt of out (v3 = out, v2 = (1 + j) v3, vin = 0.25j v3), with no
+    input currents and a linear buffer."""
+    unit = {"vin": 0.25j, "v2": 1 + 1j, "v3": 1 + 0j, "out": 1 + 0j}
+    (folder / "model_section.log").write_text(
+        f"F f0 {f0:g}\n" + "".join(f"P {n} {v.real:g} {v.imag:g}\n" for n, v in unit.items()))
+    lines = ["LEVELS 0 0"]
+    for k in ("a1", "a2", "a3"):
+        inp, inn, _ = budget.CONNECT[k]
+        iss = g[k] * (unit[inp] - unit[inn])
+        lines += [f"OFFSET {k} {g[k]} 0", f"BALANCE {k} 0", f"ISS {k} {iss.real} {iss.imag}"]
+        lines += [f"END {k} {v:g} {g[k] * vl[k] * np.tanh(v / vl[k])}" for v in (-0.8, -0.7, 0.7, 0.8)]
+    (folder / "model_drive.log").write_text("\n".join(lines) + "\n")
+    points = budget.POINTS_PER_PERIOD
+    t = (budget.SETTLE_PERIODS + np.arange(budget.RECORD_PERIODS * points + 1) / points) / f0
+    wave = np.exp(2j * math.pi * f0 * t)
+    for a in model.DRIVE_MVPP:
+        names, columns = ["time"], [t]
+        for k in ("a1", "a2", "a3"):
+            inp, inn, _ = budget.CONNECT[k]
+            vd = np.real((unit[inp] - unit[inn]) * a / 2e3 * wave)
+            names += [f"o_{k}", f"p_{k}", f"n_{k}"]
+            columns += [g[k] * vl[k] * np.tanh(vd / vl[k]), 1e-12 * np.real(wave), 1e-12 * np.real(wave)]
+        names.append("buf")
+        columns.append(np.real(a / 2e3 * wave))
+        write_wrdata(folder / budget.record_name(a), names, columns)
+
+
+def write_record_tree(root, thd_corners=("tt",), missed=(), outliers=False, iref=None):
+    """Every input of `make record` for the given THD corners; returns (runs, sims).
+
+    iref: the tolerances (percent) run, by default the widest and the one above it."""
     runs, sims = root / "runs", root / "record"
     runs.mkdir()
     sims.mkdir()
@@ -125,8 +202,13 @@ def write_record_tree(root, thd_corners=("tt",), missed=()):
         write_thd_run(runs, sims, corner, missed)
         write_model_run(runs, sims, corner)
     for corner in record.CORNERS:
-        write_ac300_run(runs, sims, corner)
+        write_ac300_run(runs, sims, corner, outliers)
         write_ac_run(runs, sims, corner)
+    if iref is None:
+        iref = () if outliers else (widest_tolerance(), widest_tolerance() + 1)
+    for pct in iref:
+        for end in record.IREF_ENDS:
+            write_iref_run(runs, sims, pct, end)
     return runs, sims
 
 
@@ -166,12 +248,59 @@ def test_thd_short_record_fails():
         record.thd_at(t[:100], out[:100], 100)
 
 
+# ---- Gain at f0 against amplitude ----
+
+def test_gain_change_known():
+    assert record.gain_change_db(100.0, 25.0, 2.0) == pytest.approx(0.0, abs=1e-12)
+    assert record.gain_change_db(100.0, 25.0, 4.0) == pytest.approx(-6.0206, abs=1e-4)
+    assert record.gain_change_db(100.0, 12.5, 2.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+@pytest.mark.parametrize("args", [(100.0, 0.0, 2.0), (100.0, 25.0, -2.0),
+                                  (float("nan"), 25.0, 2.0)])
+def test_gain_change_bad_input_fails(args):
+    with pytest.raises(MeasureError, match="gain"):
+        record.gain_change_db(*args)
+
+
+def test_gain_against_amplitude_known(tmp_path):
+    runs, sims = write_record_tree(tmp_path, missed=(400,))
+    _, points = record.thd_record(str(runs), str(sims), "tt")
+    for p in points:
+        assert p["gain_db"] == pytest.approx(gain_change(p["target"]), abs=0.01)
+        assert p["h_f0"] == pytest.approx(H_F0)
+    assert points[2]["gain"] == pytest.approx(H_F0 * 10 ** (-1.0 / 20), rel=1e-3)
+
+
+def test_gain_in_document(tmp_path):
+    runs, sims = write_record_tree(tmp_path)
+    assert run_main(tmp_path, runs, sims) == 0
+    text = (tmp_path / "record.md").read_text()
+    assert "| tt | 3.780 | -0.25 | -0.50 | -1.00 | -2.00 | -3.00 | -4.00 |" in text
+    assert "| -1.00 | reached |" in text
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ("hf0                 =  3.780000e+00\n", "", "no line for hf0"),
+    ("=  3.780000e+00", "=  3.78OOOOe+00", "is not a number"),
+    ("=  3.780000e+00", "=  0", "|H(f0)| is 0"),
+    ("drive_mv_100 = ", "drive_mv_100 = -", "the drive is -"),
+])
+def test_garbled_gain_input_fails(tmp_path, capsys, old, new, message):
+    runs, sims = write_record_tree(tmp_path)
+    path = sims / "thd_sweep_tt" / "spec" / "thd_sweep" / "tt" / "run.log"
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    assert run_main(tmp_path, runs, sims) == 1
+    assert message in capsys.readouterr().err
+
+
 # ---- Mismatch spread ----
 
 def test_mismatch_spread_known(tmp_path):
-    runs, sims = write_record_tree(tmp_path)
+    runs, sims = write_record_tree(tmp_path, outliers=True)
     _, m = record.mismatch_record(str(runs), str(sims), "slow_cold")
-    q, f0 = sample_figures("slow_cold")
+    q, f0 = sample_figures("slow_cold", outliers=True)
     assert m["q"]["mean"] == pytest.approx(q.mean())
     assert m["q"]["sigma"] == pytest.approx(q.std(ddof=1))
     assert m["f0"]["max"] == pytest.approx(f0.max())
@@ -273,3 +402,142 @@ def test_edited_line_fails(tmp_path, capsys, folder, old, new, message):
     path.write_text(path.read_text().replace(old, new))
     assert run_main(tmp_path, runs, sims) == 1
     assert message in capsys.readouterr().err
+
+
+# ---- The iref tolerance ----
+
+def nominal(fmin, fmax, out=0):
+    return [("tt", None, {"f0": {"min": 9.6, "max": 10.2}, "f0_out": 0}),
+            ("slow_cold", None, {"f0": {"min": fmin, "max": 8.8}, "f0_out": out}),
+            ("fast_hot", None, {"f0": {"min": 11.2, "max": fmax}, "f0_out": 0})]
+
+
+@pytest.mark.parametrize("held,answer", [
+    ({}, (0, 1)),
+    ({1: True}, (1, 2)),
+    ({1: True, 2: False}, (1, None)),
+    ({1: False}, (0, None)),
+    ({2: False}, (0, 1)),
+    ({1: True, 4: False}, (1, 3)),
+])
+def test_tolerance_search_steps(held, answer):
+    assert record.iref_tolerance(nominal(8.342, 11.842), held) == answer
+
+
+def test_tolerance_first_step_from_the_nominal_extremes():
+    # 12/11.5 leaves 4.3 %, 8.1/8 leaves 1.2 %: the low end binds
+    assert record.iref_tolerance(nominal(8.1, 11.5), {}) == (0, 1)
+    assert record.iref_tolerance(nominal(8.5, 11.5), {}) == (0, 4)
+
+
+def test_tolerance_nominal_outside_has_none():
+    assert record.iref_tolerance(nominal(7.9, 11.8, out=1), {}) == (None, None)
+
+
+def test_tolerance_wider_holds_narrower_fails():
+    with pytest.raises(record.RecordError, match="fails but"):
+        record.iref_tolerance(nominal(8.342, 11.842), {2: False, 3: True})
+
+
+def test_tolerance_known(tmp_path):
+    runs, sims = write_record_tree(tmp_path)
+    mismatch = [(c, *record.mismatch_record(str(runs), str(sims), c)) for c in record.CORNERS]
+    iref = record.iref_record(str(runs), str(sims), mismatch)
+    widest = widest_tolerance()
+    assert 1 <= widest <= 5
+    assert (iref["low"], iref["high"]) == ("slow_cold", "fast_hot")
+    assert (iref["widest"], iref["next"]) == (widest, None)
+    for _, fig in iref["tested"]:
+        assert fig["sensitivity"]["mean"] == pytest.approx(SENSITIVITY, abs=2e-3)
+    assert run_main(tmp_path, runs, sims) == 0
+    text = (tmp_path / "record.md").read_text()
+    assert (f"The widest whole-percent tolerance of iref that keeps every sample inside "
+            f"f0 8-12 kHz is +/-{widest} %.") in text
+    assert f"At +/-{widest + 1} % " in text and "samples at fast_hot leave it" in text
+    assert f"| +/-{widest} % | low | slow_cold | {1 - widest / 100:.2f} |" in text
+
+
+def test_iref_next_steps(tmp_path, capsys):
+    widest = widest_tolerance()
+    runs, sims = write_record_tree(tmp_path, iref=())
+    assert record.main(["--iref-next", "--runs", str(runs), "--sims", str(sims)]) == 0
+    first = int(capsys.readouterr().out.split()[0])
+    assert first <= widest
+    for pct in range(first, widest + 2):
+        for end in record.IREF_ENDS:
+            write_iref_run(runs, sims, pct, end)
+    assert record.main(["--iref-next", "--runs", str(runs), "--sims", str(sims)]) == 0
+    assert capsys.readouterr().out == ""
+    os.remove(runs / f"iref{widest + 1}_high.cmd")
+    os.remove(runs / f"iref{widest + 1}_low.cmd")
+    assert record.main(["--iref-next", "--runs", str(runs), "--sims", str(sims)]) == 0
+    assert capsys.readouterr().out == (f"{widest + 1} slow_cold {1 - (widest + 1) / 100:.2f} "
+                                       f"fast_hot {1 + (widest + 1) / 100:.2f}\n")
+
+
+def test_unbracketed_tolerance_fails(tmp_path, capsys):
+    runs, sims = write_record_tree(tmp_path, iref=(1,) if widest_tolerance() > 1 else ())
+    assert run_main(tmp_path, runs, sims) == 1
+    assert "do not bracket" in capsys.readouterr().err
+    assert not (tmp_path / "record.md").exists()
+
+
+def test_iref_scale_against_name_fails(tmp_path, capsys):
+    runs, sims = write_record_tree(tmp_path, iref=())
+    write_iref_run(runs, sims, 1, "low", scale=0.98)
+    write_iref_run(runs, sims, 1, "high")
+    assert run_main(tmp_path, runs, sims) == 1
+    assert "irefscale is 0.98, but run iref1_low is the low end" in capsys.readouterr().err
+
+
+def test_iref_wrong_corner_fails(tmp_path, capsys):
+    runs, sims = write_record_tree(tmp_path, iref=())
+    write_iref_run(runs, sims, 1, "low", corner="tt")
+    write_iref_run(runs, sims, 1, "high")
+    assert run_main(tmp_path, runs, sims) == 1
+    assert "iref1_low is at tt, but the low end belongs at slow_cold" in capsys.readouterr().err
+
+
+def test_iref_missing_end_fails(tmp_path, capsys):
+    runs, sims = write_record_tree(tmp_path, iref=())
+    write_iref_run(runs, sims, 1, "low")
+    assert run_main(tmp_path, runs, sims) == 1
+    assert "expected iref1_low and iref1_high" in capsys.readouterr().err
+
+
+def test_iref_garbled_scale_fails(tmp_path, capsys):
+    runs, sims = write_record_tree(tmp_path)
+    path = sims / f"iref{widest_tolerance()}_low" / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("irefscale=0.", "irefscale=O."))
+    assert run_main(tmp_path, runs, sims) == 1
+    assert "is not a number" in capsys.readouterr().err
+
+
+def test_iref_missing_sample_fails(tmp_path, capsys):
+    runs, sims = write_record_tree(tmp_path)
+    path = sims / f"iref{widest_tolerance() + 1}_high" / "spec" / "values.csv"
+    path.write_text("\n".join(ln for ln in path.read_text().splitlines()
+                              if " sample 300," not in ln) + "\n")
+    assert run_main(tmp_path, runs, sims) == 1
+    err = capsys.readouterr().err
+    assert "299 samples of q_mismatch/q_mismatch_corners at fast_hot irefscale=" in err
+
+
+def test_run_that_missed_a_row_is_read(tmp_path):
+    # signoff sim exits 1 when samples miss a row; the samples outside explain it
+    runs, sims = write_record_tree(tmp_path)
+    (runs / f"iref{widest_tolerance() + 1}_high.rc").write_text("1\n")
+    assert run_main(tmp_path, runs, sims) == 0
+    (tmp_path / "outliers").mkdir()
+    runs, sims = write_record_tree(tmp_path / "outliers", outliers=True)
+    (runs / "ac300_slow_cold.rc").write_text("1\n")
+    assert record.mismatch_record(str(runs), str(sims), "slow_cold")[1]["f0_out"] == 1
+
+
+@pytest.mark.parametrize("name,rc", [("iref{w}_low", "1"), ("ac300_tt", "1"), ("iref{w}_low", "2")])
+def test_run_exit_unexplained_fails(tmp_path, capsys, name, rc):
+    runs, sims = write_record_tree(tmp_path)
+    (runs / (name.format(w=widest_tolerance()) + ".rc")).write_text(rc + "\n")
+    assert run_main(tmp_path, runs, sims) == 1
+    err = capsys.readouterr().err
+    assert ("with every sample inside" in err) if rc == "1" else ("exited with '2'" in err)

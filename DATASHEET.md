@@ -47,6 +47,7 @@ G1 = G2 = G and C1 = C2 = C, f0 = G/(2 pi C) and Q = 1/(2 (1 - alpha)).
 | supply | 1.62 to 1.98 V |
 | temperature | 0 to 70 C |
 | reference | 100 nA x (T + 273.15)/300.15 into iref, from its own supply (not counted in the supply current) |
+| reference tolerance | +/-5 % of that value. All 300 fixed-seed mismatch samples stay inside f0 8-12 kHz with iref x0.95 at slow_cold and x1.05 at fast_hot, while at x0.94 2 of 300 at slow_cold fall below 8 kHz (Nerlock long record, runs iref5_low, iref5_high, iref6_low and iref6_high, `signoff sim signoff/nerlock.toml ac --corner C --samples 300 --at irefscale=S`, on commit 195ea5e) |
 | input common mode | 1.0 V |
 | source | 50 kOhm |
 | load | 2 pF cap_mim_m3_1 at out |
@@ -130,11 +131,16 @@ AC response from the 50 kOhm source to out at the three corners (ac bench, `make
 Two full-supply input steps at tt, each held 0.5 ms at a rail before the input returns to VCM
 (step bench). The section recovers without a limit cycle.
 
-![THD against output amplitude](doc/thd_amplitude.png)
+![THD and gain against output amplitude](doc/thd_amplitude.png)
 
-THD at f0 against output amplitude at three corners, on transistors (thd_sweep bench, solid)
-and from the model (dashed), from `make record`. The section stays under -40 dB THD up to
-144 mVpp at tt, 152 mVpp at slow_cold and 127 mVpp at fast_hot (transistors, interpolated).
+THD at f0 (top) and the gain at f0 over the small-signal gain |H(f0)| (bottom) against output
+amplitude at three corners, on transistors (thd_sweep bench, solid) and, for THD, from the
+model (dashed). They come from `make record` on commit 195ea5e, runs thd_sweep_CORNER
+(`signoff sim signoff/record/nerlock_record.toml thd_sweep --corner C --samples 0`) and
+model_CORNER of the Nerlock long record. The section stays under -40 dB THD up to 349 mVpp
+at tt, 293 mVpp at slow_cold and 377 mVpp at fast_hot (transistors, interpolated). At
+100 mVpp out the gain is 0.55 dB under the small-signal gain at tt, 0.64 dB at slow_cold and
+0.46 dB at fast_hot, and at 200 mVpp it is 1.87, 2.20 and 1.51 dB under.
 
 ![Output noise density at tt](doc/noise_tt.png)
 

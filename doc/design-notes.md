@@ -107,9 +107,11 @@ A helper subcircuit defined inside a listed cell file was kept twice in the deck
 Cause: giving A3 A1's cell sizes and a 160 nA tail while its replica feed stayed at 30 nA made
 k3 larger than k1, so alpha fell to ~0.56 (Q ~1.1): the section rang rail to rail for
 0.3 ms and settled, and ringing passed (ring_mv < 1e-6 mV). Fix (in the patch, not the
-product): A3's diffusor scaled with its current (W 3.29 on a 20 nA feed) so k3 = k1 and
-alpha = a = 0.875: a sustained cycle of 760 mV p-p at tt, 825 mV at fast_hot, 5.29 mV at
-slow_cold (step bench on a patched scratch copy), so the ringing row fails.
+product): A3's diffusor scaled with its current (W 3.29 on a 20 nA feed), meant to give
+k3 = k1 and alpha = a = 0.875. The step bench on a patched scratch copy read a sustained cycle
+of 760 mV p-p at tt, 825 mV at fast_hot and 5.29 mV at slow_cold, so the ringing row failed.
+No ota bench figure of that copy is recorded, so its alpha and a are not known. The patch as
+it now stands (D15) gives a = 0.874 and alpha 0.909 to 0.962 on the ota bench.
 
 ## D13. The first cut had no mismatch margin at the extreme corners (review T1, V1-V3)
 
@@ -178,10 +180,53 @@ leaves 0.053 to the row's upper Q end at slow_cold and 0.037 to its lower end at
 Cause: the patch edited A3's netlist, but with A3 drawn every bench simulates its extracted
 layout, and the patch no longer matched the restyled cell. Fix (in the patch): A3's size
 table in layout/core.py, its netlist and the bank generator's A3 tail count change together,
-and the fault's build step types the bank out again and draws A3 again. With A3 at A1's
-degeneration (k3 = k1, one diffusor W=6.53 over three replicas) and 140 nA a side, alpha = a
-= 0.875, and the ringing row fails at every corner (823 mV at fast_hot, from
-`signoff run signoff/nerlock.toml --only faults`).
+and the fault's build step types the bank out again and draws A3 again. A3 takes A1's
+degeneration rule, one diffusor over three replicas a side with its width scaled to 140 nA a
+side (W=6.53 against A1's 3.73), but the rule does not give alpha = a (review W5). On the
+patched copy the ota bench reads:
+
+| corner | a | alpha | VL of A1/A2 (mV) | VL of A3 (mV) |
+|---|---|---|---|---|
+| tt | 0.874 | 0.937 | 293.6 | 273.8 |
+| slow_cold | 0.874 | 0.962 | 274.6 | 249.7 |
+| fast_hot | 0.874 | 0.909 | 325.4 | 312.8 |
+
+These come from `signoff sim signoff/nerlock.toml ota --corner C --samples 0 -j 1 --out
+build/signoff/largesig/plain_ota_C` at each corner, 2026-12-25, in a scratch copy of the tree
+at b32105a with the patch applied and the fault's build step run. The 6.53 um diffusor falls
+in the kit's 5-7 um width bin at L = 8 um, while A1's 3.73 um diffusor and the 4 um replicas
+sit in the 3-5 um bin. With the diffusor split into two of 3.265 um (the 3-5 um bin, in a
+second scratch copy only), the same bench reads alpha 0.854 and A3's VL 300.5 mV at tt, so
+the bin accounts for most of the gap. We keep the patch as it is, since a stays above 0.809
+and the ringing row fails at every corner. The step bench on the patched copy (`signoff sim
+signoff/nerlock.toml step --corner C --samples 0 -j 1 --out build/signoff/largesig/plain_step_C`)
+reads 758 mV at tt and 823 mV at fast_hot, cycles that hold to the record's end. At slow_cold
+it reads 9.47 mV. There the cycle dies within about 0.5 ms of the input's return to VCM, and
+the section rings down at its small-signal Q (7.73 on the model bench's ac deck in the same
+copy). `signoff run signoff/nerlock.toml --only faults -j 2 --out
+build/signoff/largesig/faults`, run in a scratch copy of b32105a with this patch and the
+model's large-signal hook (2026-12-25), passed both faults. The plain-section fault failed
+the ringing row at all three corners (9.47 to 822.74 mV), as the step runs above read.
+
+Commit 195ea5e moved the diffusors and replicas into moderate inversion, and the patch no
+longer applies. We rebased it in a scratch copy of 195ea5e by A1's rule: two units a side of
+four W=0.65 L=19.71 segments (1.75 times A1's W/L 0.65/69) and eight bank units under each
+of A3's tail sides. That A3 is a true classic one. The ota bench on that copy reads alpha
+0.871, 0.872 and 0.871 and a 0.874, 0.868 and 0.874 at tt, slow_cold and fast_hot, but the
+step bench reads 0.213, 0.122 and 0.150 mV, so the section decays and the ringing row passes
+(the same commands as above, in that copy). On these amplifiers the classic section does not
+lock, and it can no longer be the ringing row's fault.
+
+The patch now in tests/faults/plain_section.patch is rebased the same way with segments of at
+most 18 um (two joined units a side of five W=0.65 L=15.77 segments, 1.75 times A1's W/L, and
+eight bank units under each tail side). The ota bench on that copy reads alpha 0.869, 0.869
+and 0.870 and a 0.874, 0.868 and 0.874, and the step bench 0.19, 0.11 and 0.13 mV at tt,
+slow_cold and fast_hot (`signoff sim signoff/nerlock.toml ota|step --corner C --samples 0 -j 1`
+in a scratch copy of 195ea5e with the patch and its build step). We keep it as a listed miss
+in signoff/pending rather than swap it for a fault that is caught. The ringing row gets a
+fault of its own, tests/faults/a3_tail.patch (seven bank units under each of A3's tail
+sides, alpha 1.05, a 0.75 on the ota bench at tt), whose section oscillates at 230-250 mV
+after the steps at the three corners.
 
 ## D16. A3 at the cubic-free degeneration cut HD3 but left HD2
 
@@ -263,6 +308,174 @@ misses at N = 3, with three times the core's area. We have not traced the HD2 gr
 buffer, the source and the load are the parts that do not scale with N. We keep N = 1. The
 row stays open with the THD lever (D16) as the next step, since HD2 limits both.
 
+## D21. The distortion budget
+
+`make budget` (nerlock/budget.py, the `budget` bench of signoff/budget/nerlock_budget.toml)
+drives A1, A2 and A3 one at a time with the section's own phasors at f0, as the scratch deck
+of D16 did. The ac bench's deck gives f0 (out/src at -90 deg), the phasors of vin, v2, v3 and
+out there, scaled to 100 mVpp at out, and the transimpedance to out from a current into vin,
+v2 or v3 at f0 to 9 f0. Each amplifier runs as its own instance on its own bank and PTAT
+reference, with its output held by a voltage source. Its ports sit at the DC levels of a
+section made of these copies, so A2 sits at its balance, A3 at A2's input and A1 carries A3's
+current. The sines ride on those levels for 4 periods of settling and 6 recorded periods,
+since the output current repeats to 4 digits from its second period on. HD2 and HD3 are each
+output current's own. A share is that current's harmonic through the transimpedance, in dB of
+out's fundamental. The sum adds the three shares with their phases, and with the input pins'
+harmonic currents, whose own share is given apart. dG is the change of the describing function
+(the fundamental current over the differential input's) against the small-signal current at
+the same phasors, from an AC of the same block. VL is imax/G as the ota bench defines it.
+
+| figure (100 mVpp at out) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| HD2 of A1, A2, A3's own current (dB) | -40.3, -43.7, -44.6 | -40.5, -53.1, -44.4 | -40.4, -40.1, -44.7 |
+| HD3 of A1, A2, A3's own current (dB) | -34.1, -37.2, -44.5 | -32.7, -36.0, -43.1 | -36.1, -39.0, -46.8 |
+| share of out's HD2, A1, A2, A3 (dB) | -47.6, -46.3, -49.8 | -47.7, -55.7, -49.5 | -48.0, -42.8, -50.0 |
+| share of out's HD3, A1, A2, A3 (dB) | -49.8, -45.1, -58.1 | -48.3, -43.9, -56.6 | -52.0, -46.9, -60.6 |
+| share of out's HD2, the input pins (dB) | -68.0 | -66.4 | -68.0 |
+| sum: HD2, HD3, THD (dB) | -43.4, -44.8, -41.0 | -47.2, -43.3, -41.8 | -41.2, -46.8, -40.1 |
+| thd_sweep at 100 mVpp: HD2, HD3, THD (dB) | -45.7, -46.6, -43.1 | -49.6, -45.3, -43.9 | -43.0, -48.4, -41.9 |
+| dG of A1, A2, A3 (%) | +8.17, +5.59, -1.20 | +9.32, +5.83, -1.61 | +6.79, +4.73, -0.84 |
+| input amplitude over VL, A1, A2, A3 | 0.21, 0.16, 0.38 | 0.22, 0.17, 0.42 | 0.18, 0.15, 0.34 |
+| VL of A1, A2, A3 (mV) | 299, 299, 126 | 279, 279, 117 | 332, 332, 142 |
+
+A2 makes the largest share of out's HD2 at tt and fast_hot, and its own HD2 grows from
+-53.1 dB at slow_cold to -40.1 dB at fast_hot, which is the HD2 that grows with temperature in
+D16. At slow_cold A1's share leads, with A3's next. A2 also makes the largest share of HD3 at
+every corner, ahead of A1. The gain change comes from A1 and A2, which expand by 4.7 to 9.3 %,
+while A3 compresses by 0.8 to 1.6 %, so alpha falls by 6.6 to 9.2 % at 100 mVpp. The
+describing functions' phases move by under 0.35 deg.
+
+The sum reads 1.8 to 2.4 dB more HD2 than the sweep, so it ranks the makers but does not
+predict the section. The drive is the linear section's, while in the section A1 and A2 have
+expanded and need less input for the same current. The held outputs leave out each output's
+swing against its signal current, the single-ended path of D16. In a scratch copy of the deck
+with one bank for the three and each output swinging with its node's phasor (tt, outputs'
+currents only), the sum's HD2 fell from -56.1 to -57.5 dB at 25 mVpp and from -43.2 to
+-44.4 dB at 100 mVpp, although no amplifier's own HD2 moved by more than 0.8 dB. The swing
+turns the 2 f0 currents by 6 to 9 deg, and they partly cancel. One bank instead of three
+alone moved A2's 2 f0 current by -1.2 dB and A3's by +0.8 dB and 8 deg (tt, 100 mVpp), so the
+amplifiers also meet through the shared bank, which we have not traced further. The model
+runs the deck as in the section, with phasors that agree with the G's (section Model).
+
+Five mismatch samples at fast_hot (the nominal column is the fast_hot run above):
+
+| figure | nominal | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|
+| sum: HD2, THD (dB) | -41.2, -40.1 | -38.4, -37.8 | -43.0, -41.4 | -42.2, -40.9 | -41.5, -40.2 | -42.5, -41.1 |
+| share of out's HD2, A1, A2, A3 (dB) | -48.0, -42.8, -50.0 | -47.0, -40.1, -49.2 | -47.6, -45.7, -51.0 | -47.5, -45.2, -50.0 | -44.9, -45.3, -49.8 | -47.3, -46.0, -50.6 |
+| HD2 of A1, A2's own current (dB) | -40.4, -40.1 | -39.5, -37.4 | -40.0, -42.6 | -40.1, -42.6 | -37.4, -42.9 | -39.8, -43.1 |
+| own input offset of A1, A2, A3 (mV) | -2.17, -2.17, -1.53 | 0.74, -4.52, -2.86 | -0.78, -0.52, -1.75 | -1.55, 0.09, -0.06 | -5.98, -3.07, -2.71 | -3.26, -0.50, -0.57 |
+| A2's balance, A3's DC input (mV) | -2.13 | -4.49 | -0.47 | 0.12 | -2.97 | -0.45 |
+| A3 off its own balance (mV) | -0.60 | -1.64 | 1.28 | 0.18 | -0.26 | 0.12 |
+| A1 off its own balance (mV) | 1.08 | 2.78 | -2.08 | -0.26 | 0.61 | -0.11 |
+
+The worst sample (1) reads 2.8 dB more HD2 than nominal, and the rise is A2's own HD2
+(-37.4 dB). Its A2 has the largest input offset of the five (-4.5 mV), and its A3 sits
+furthest off its own balance (-1.6 mV). Sample 4's A2 has -3.1 mV and reads 2.8 dB less HD2
+than the nominal A2 with -2.2 mV, though, and sample 4's A1 has the largest offset (-6.0 mV)
+and the largest A1 HD2 while sample 1's A1, with 0.7 mV, reads more than nominal. So five
+samples do not tie an amplifier's HD2 to its lumped input offset, and the device that carries
+the offset must decide it. The offsets that A3 sees move A3's share by under 1 dB. The block
+copies draw their own mismatch, separate instances from the section in the AC deck, so the
+samples are five trios of amplifiers and not the thd bench's samples.
+
+These tables come from `make budget` on 2026-12-25 in a copy of commit b32105a with these
+files added, the design of the long record as committed there. The target runs `signoff sim
+signoff/budget/nerlock_budget.toml budget --corner C --samples 0 -j 1` at tt, slow_cold and
+fast_hot, then `--corner fast_hot --samples 5 -j 2`, and tables them with
+`python -m nerlock.budget --table` (2 min 35 s in all). The thd_sweep row is that record's
+100 mVpp points (Nerlock long record at b32105a).
+
+On the amplifiers of commit 195ea5e (moderate-inversion diffusors), `make budget` on the
+working tree that day (3 min 1 s) gives at 100 mVpp:
+
+| figure (100 mVpp at out) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| HD2 of A1, A2, A3's own current (dB) | -45.5, -50.6, -49.9 | -45.5, -50.4, -48.1 | -46.1, -50.0, -51.1 |
+| share of out's HD2, A1, A2, A3 (dB) | -53.4, -53.7, -54.9 | -53.3, -53.5, -53.1 | -53.9, -53.1, -56.1 |
+| share of out's HD3, A1, A2, A3 (dB) | -71.1, -65.6, -64.0 | -70.5, -65.5, -62.9 | -71.7, -66.2, -66.4 |
+| sum: HD2, HD3, THD (dB) | -55.8, -72.8, -55.7 | -59.3, -69.8, -58.9 | -54.0, -73.7, -54.0 |
+| dG of A1, A2, A3 (%) | +0.72, +0.53, -0.67 | +0.72, +0.47, -0.84 | +0.72, +0.52, -0.47 |
+| input amplitude over VL, A1, A2, A3 | 0.21, 0.16, 0.29 | 0.22, 0.17, 0.31 | 0.18, 0.14, 0.26 |
+
+The three shares of HD2 are now within 3 dB of each other, and the gain changes have fallen
+tenfold. The fast_hot sweep on these amplifiers (section Model) reads HD2 -60.7 dB, so the
+held-output sum is 6.7 dB pessimistic here, where the shares cancel more. In its five fast_hot
+samples the sum's HD2 spans -54.5 to -52.8 dB. The two worst A2s (-48.4 and -48.8 dB of their
+own HD2) have the two largest A2 offsets (-3.4 and -3.0 mV), and the other three lie within
+0.3 dB of nominal's -50.0 dB, so on these amplifiers the samples point at A2's offset.
+
+## D22. The diffusors in moderate inversion: a gain that holds with amplitude, and THD under -55 dB
+
+Seen (review W1, W2): at 100 mVpp out the gain at f0 fell 2.2 dB below the small-signal gain
+at fast_hot (thd bench, extracted core at b32105a) and 2.8 dB in the long record, and one of 30
+fast_hot samples read THD -39.8 dB. Cause: in weak inversion the antiparallel diffusors conduct
+2 I_F sinh(dV/UT), so A1's and A2's G expands with the swing (+8.4 % and +6.0 % over the cycle
+at their section swings, 62.5 and 50 mV peak, from a DC sweep of each block with ideal PTAT
+sinks at tt), while A3 near its cubic-free point compresses by 1.2 %. alpha falls by about
+7 %, and Q multiplies that by seven.
+
+We first worked out whether A3's expansion could match A1's inside the weak-inversion law. A3 sees the same
+input as A2 and 0.8 times A1's, so its degeneration would need a larger c than A1's, which
+gives it a larger linear range and a above alpha. Even at a = 0.6 the net expansion only
+halves (hand analysis with the weak-inversion series kappa v/UT = 2 atanh(x) + asinh(c x),
+not simulated).
+
+Fix: the replicas and diffusors move to moderate inversion, where the EKV law's forward and
+reverse currents F(v) = ln^2(1 + e^(v/2)) flatten the sinh. With each gate held a replica V_GS
+above its own source, the pair conducts Is (F(v_p + dV) - F(v_p - dV)), whose cubic term
+F'''/F' falls from 1 in weak inversion to 0.08 at an inversion coefficient near 2 and to zero
+near 9. The replicas became W/L 0.42/36 (two L=18 segments) at the same 20 nA, and the
+diffusors W/L 0.65/69 in A1/A2 and two units of 0.65/55.6 in A3, all of one width bin and in
+segments of 14-18 um. A3's tail went from 4 to 5 bank units (80 nA a side), so its linear range
+is 173 mV against A1's 311 mV and a = 0.50, under the 0.6 that the plan holds (the decay law
+gives -1.0 a half-cycle).
+
+Two things decided the sizes, both from block sweeps at three corners:
+- Short diffusor segments spread G over corners. With W=0.42 and L=11.6 segments, G1 moved by
+  11 % from ss to ff, and f0 by 1.40 times from slow_cold to fast_hot on the extracted core; L=18
+  segments at W=0.65 moved G1 by 4 %, and the section's f0 spread is now 1.31 times (it was
+  1.34 times in weak inversion).
+- A1 and A3 must share the inversion level and the width bin. With A3's diffusors at W=0.8
+  alpha moved by +1.8/-1.2 % over corners; at A1's 0.65 it moves by 0.1 %.
+
+The expansion is now +0.8 % in A1 and -0.5 % in A3 (the same block sweeps). HD2 fell by
+about 18 dB with HD3, so most of D16's even-order term came with the diffusors' sinh law. We
+have not separated it further.
+
+The figures below are from the extracted core. The weak-inversion column is CI's run at
+41adaab and the thd run of review W1. The moderate-inversion column is from
+`signoff sim signoff/nerlock.toml thd --corner C --samples 0` at tt and with `--samples 30` at
+fast_hot (commit 195ea5e, 2026-12-25), the long record's gain sweep and 300-sample ac runs
+(Nerlock long record), and `make attribution` on the same commit.
+
+| figure | weak inversion | moderate inversion |
+|---|---|---|
+| THD at 100 mVpp, tt / fast_hot (dB) | -43.2 / -41.9 | -67.1 / -60.5 |
+| THD, worst of 30 samples at fast_hot (dB) | -39.8 | -58.3 |
+| gain at f0 at 100 mVpp over small-signal, tt / slow_cold / fast_hot (dB) | -2.8 / -2.8 / -2.7 | -0.55 / -0.64 / -0.46 |
+| compression, 30 samples at fast_hot (dB) | | -0.52 to -0.33 |
+| slew ratio a | 0.375 | 0.500 |
+| VL of A1/A2, A3 at tt (mV) | 294, 126 | 302, 169 |
+| f0 over 300 samples, slow_cold low / fast_hot high (kHz) | 8.342 / 11.842 | 8.335 / 11.432 |
+| sigma(1-alpha), tt / slow_cold / fast_hot (attribution) | 0.0097 / 0.0107 / 0.0085 | 0.0089 / 0.0097 / 0.0081 |
+| sigma f0 / f0, tt (attribution) | 0.90 % | 0.69 % |
+| noise at fast_hot (uVrms) | 237.8 | 255.8 |
+| area of nerlock_ota_fwd, nerlock_ota_fb (um2) | 4289, 4234 | 5209, 6454 |
+
+The replicas have a sixth of their old area, but moderate inversion lowers each device's
+current mismatch per mV of threshold, and the attribution puts sigma(1-alpha) lower at every
+corner. The largest groups are now the replicas and pfet loads of both amplifiers (about
+0.004 each at tt). We centred f0 between slow_cold and fast_hot with A1/A2's segment length
+(18 to 17.25 um), and then Q with A3's (13.65 to 13.9 um) so that the 30-sample 1/Q spreads at
+slow_cold and fast_hot sit alike inside the row. The noise rose by about 7 %, which we have not
+traced.
+
+With a at 0.5 the decay law still gives -1.0 a half-cycle, and the step bench reads under
+0.4 mV at every corner. A plain section built on these amplifiers does not lock either (D15),
+so on this kit the linear-range ratio buys linearity and headroom for alpha rather than escape
+from a limit cycle.
+
 ## Model
 
 nerlock/model.py writes the section's node equations with every amplifier as a three-port.
@@ -271,7 +484,9 @@ input with its phase, the output admittance g_o + sC_o, the input admittances), 
 over +/-0.8 V, the slope of G with the common mode and its output current noise, and they
 give C1 and C2 from the drawn pair and the buffer's gain, input admittance and noise. Each G
 enters as G_dc (1 - s tau), which holds its excess phase at f0, and each admittance as g + sC.
-The same command then runs the ac bench's deck on the section and compares Q.
+The same command then runs the ac bench's deck on the section, compares Q, and drives the
+amplifiers and the buffer with the section's phasors at f0 for the distortion and the
+compression.
 
 | figure | tt | slow_cold | fast_hot | transistor bench |
 |---|---|---|---|---|
@@ -283,34 +498,148 @@ The same command then runs the ac bench's deck on the section and compares Q.
 | 4a^2 - 2a - 1 | -1.19 | -1.19 | -1.19 | decays |
 | excess phase of A1/A2 (deg) | 0.68 | 0.71 | 0.61 | loops: 0.71, 0.74, 0.63 |
 | noise, 100 Hz-100 kHz (uV) | 215.2 | 197.2 | 239.2 | noise: 214.8, 198.1, 237.8 |
-| THD at 100 mVpp (dB) | -43.4 | -41.8 | -45.1 | thd: -43.2, -43.9, -41.9 |
-| largest output at -40 dB THD (mVpp) | 128 | 114 | 148 | |
-| dynamic range (dB) | 46.4 | 46.2 | 46.8 | stretch row: 50 |
+| THD at 100 mVpp (dB) | -43.2 | -43.6 | -41.8 | thd: -43.2, -43.9, -41.9 |
+| gain at f0 at 100 mVpp over small signal (dB) | -2.95 | -3.39 | -2.31 | thd_sweep: -2.80, -3.25, -2.17 |
+| largest output at -40 dB THD (mVpp) | 146 | 143 | 127 | thd_sweep: 144, 152, 127 |
+| dynamic range (dB) | 47.6 | 48.2 | 45.5 | stretch row: 50 |
 
 Figures from `signoff sim signoff/nerlock.toml model --corner C --samples 0` at each corner,
 2026-12-25, with the amplifiers and the capacitor pair extracted, and the same figures from
-CI's run at commit 41adaab. The model reads Q about
+CI's run at commit 41adaab. The last four rows come from the model with the driven blocks
+(D21) on b32105a, in the runs named below. The model reads Q about
 2 % high at every corner. Its Q from the response (as the ac bench measures it) and from its
 dominant poles agree within 0.3 %.
 
 The noise comes out within 1 % of the noise bench, since it is the same small-signal
-network. The THD does not. The model takes its distortion from each amplifier's DC curve at
-a fixed common mode, plus G's common-mode slope, and finds A2's share largest (A2 alone gives -44.4 dB at tt, A1 -49.6, A3 -59.1, scratch runs of the model). It
-reads 2.1 dB worse than the thd bench at slow_cold and 3.2 dB better at fast_hot, where the
-transistor section's HD2 comes from the pairs' body effect and the single-ended output path
-(D16), which a DC curve does not hold. The long record (`make record`, Nerlock long record) sets the model's
-THD beside a transistor sweep from 25 to 400 mVpp. Below 100 mVpp the model reads up to
-7 dB low (fast_hot, 25 mVpp), and from 200 mVpp up it reads up to 5 dB high (slow_cold). We have
-not traced the large-amplitude difference. Near
-the -40 dB point the two agree within 38 mVpp (128 against 144 mVpp at tt, 114 against 152 at
-slow_cold, 148 against 127 at fast_hot), so the dynamic range it gives is good to about 3 dB. The stretch row's 50 dB would need about 1.5 times less noise or a 1.5 times larger
-output at -40 dB THD.
+network. For distortion and compression the bench runs two more decks (nerlock/budget.py,
+D21). The ac bench's deck gives the transistor section's f0 and its phasors of vin, v2, v3 and
+out there. Then A1, A2, A3 and the buffer on one bank, at the section's DC, are driven with
+those phasors on every port, the outputs too, at 25, 50, 100, 200, 400 and 600 mVpp out.
+Each amplifier's runs give its describing function n, the fundamental output current over the
+differential input's against its small-signal G, and the harmonic currents out of its three
+pins turned to its own vd, all against the amplitude of vd. At an output amplitude every G in
+the node equations is scaled by its n until the phasors give back the same n's. The gain at
+f0 over the small-signal gain is the compression (compress_100mvpp_db). The harmonic currents
+reach out through the node impedances at h f0, where each G enters at its average over the
+cycle, 1 + 2 (n - 1) of itself, and the buffer's own harmonics add at out. The DC curves and
+G's common-mode slope no longer enter the distortion, and the slope is printed as
+gamma1_per_v to gamma3_per_v.
+
+| corner | figure | 25 mVpp | 50 mVpp | 100 mVpp | 200 mVpp | 300 mVpp | 400 mVpp |
+|---|---|---|---|---|---|---|---|
+| tt | THD, model (dB) | -56.1 | -49.6 | -43.2 | -37.6 | -35.8 | -33.8 |
+| tt | THD, thd_sweep (dB) | -56.2 | -49.6 | -43.1 | -37.1 | -34.6 | -32.8 |
+| tt | gain change, model (dB) | -0.47 | -1.19 | -2.95 | -6.03 | -7.96 | -9.30 |
+| tt | gain change, thd_sweep (dB) | -0.43 | -1.14 | -2.80 | -5.87 | -7.83 | -9.17 |
+| slow_cold | THD, model (dB) | -54.9 | -50.4 | -43.6 | -37.2 | -34.4 | -30.5 |
+| slow_cold | THD, thd_sweep (dB) | -55.2 | -50.7 | -43.9 | -37.5 | -34.5 | -28.8 |
+| slow_cold | gain change, model (dB) | -0.49 | -1.33 | -3.39 | -6.72 | -8.73 | -10.23 |
+| slow_cold | gain change, thd_sweep (dB) | -0.45 | -1.29 | -3.25 | -6.61 | -8.64 | -10.21 |
+| fast_hot | THD, model (dB) | -52.2 | -47.2 | -41.8 | -36.9 | -35.5 | -33.8 |
+| fast_hot | THD, thd_sweep (dB) | -52.5 | -47.3 | -41.9 | -36.5 | -34.0 | -32.5 |
+| fast_hot | gain change, model (dB) | -0.36 | -0.92 | -2.31 | -5.00 | -6.86 | -8.19 |
+| fast_hot | gain change, thd_sweep (dB) | -0.33 | -0.87 | -2.17 | -4.73 | -6.67 | -8.01 |
+| fast_hot, 195ea5e | THD, model (dB) | -70.5 | -65.5 | -60.0 | -51.9 | -43.2 | -37.6 |
+| fast_hot, 195ea5e | THD, thd_sweep (dB) | -71.0 | -65.9 | -60.5 | -52.4 | -44.8 | -38.8 |
+| fast_hot, 195ea5e | gain change, model (dB) | -0.06 | -0.15 | -0.49 | -1.61 | -3.20 | -5.06 |
+| fast_hot, 195ea5e | gain change, thd_sweep (dB) | -0.05 | -0.14 | -0.46 | -1.51 | -2.98 | -4.70 |
+
+From 50 to 200 mVpp the model's THD is within 0.5 dB of the transistor sweep at every corner,
+its HD2 within 1.2 dB and its HD3 within 0.4 dB, and its gain change within 0.3 dB. The
+former model, from DC curves and linear phasors, read -43.4, -41.8 and -45.1 dB at 100 mVpp
+and missed by up to 7 dB. On the amplifiers of commit 195ea5e, whose THD sits 18 dB lower,
+the model stays within 0.5 dB of THD and 0.1 dB of gain change from 25 to 200 mVpp at
+fast_hot. There the input pins and the buffer count. Without the buffer's harmonics the model
+read 1.2 dB high at 100 mVpp, and without the pins' currents too 2.2 dB, while on b32105a
+each moves the THD by under 0.4 dB. Above 200 mVpp the model misses by up to 1.7 dB, low on
+b32105a and high on 195ea5e. Two things it leaves out grow
+there: the section's DC moves to cancel the amplifiers' rectified currents, which the block
+runs' held balance does not follow, and the harmonics mix with the fundamental inside each
+amplifier. We have not separated the two.
+
+At fast_hot and 100 mVpp (b32105a) the model puts 0.59 mV of 2 f0 at v2 and 0.36 mV at v3,
+where D16's scratch deck read 0.57 and 0.35 mV on the transistors. Its shares at out are A2's
+-43.9 dB, A3's -48.1 dB and A1's -49.1 dB, so the HD2 at v3 is not only what A2 passes from
+v2, as D16 read it, but mostly A2's own. The largest output at -40 dB THD is 146, 143 and
+127 mVpp against the sweep's 144, 152 and 127 mVpp, so the dynamic range it gives is good to
+about 0.5 dB.
+
+The b32105a sweep is the long record as committed at b32105a (`make record`, Nerlock long
+record). We ran the fast_hot sweep again, `signoff sim signoff/record/nerlock_record.toml
+thd_sweep --corner fast_hot --samples 0 -j 1 --out build/signoff/budget/sweep_fh` on the tree
+at b32105a (389 s), and it gave the record's THD, HD2, HD3 and drive at every amplitude to the
+digits shown. The 195ea5e rows come from the same command with `--out
+build/signoff/budget/sweep_fh_195ea5e` on the tree at 195ea5e (379 s), which the long record
+remade on 195ea5e matches. The gain change is out's fundamental over the drive, against the
+small-signal |H(f0)| of the same corner's ac deck (3.776, 3.942 and 3.497 on b32105a), which
+the reruns' own 3.494 and 3.694 match. The model's figures come from `signoff sim
+signoff/nerlock.toml model --corner C --samples 0 -j 1 --out build/signoff/budget/model_C` on
+2026-12-25, in the copy of b32105a of D21 and, for the 195ea5e rows, on the working tree. The
+model's functions on those runs' records give the other amplitudes. The bench took 104, 113
+and 137 s at tt, slow_cold and fast_hot on b32105a and 131 to 152 s on 195ea5e (two runs at a
+time), against 86, 91 and 130 s in the record. The driven-block deck takes about 30 s of that,
+and the section's deck (4 s) replaces the ac deck. On b32105a the stretch row's 50 dB would
+need about 1.7 times less noise or a 1.7 times larger output at -40 dB THD at fast_hot, where
+the range is smallest. On 195ea5e the model reads 54.4, 53.1 and 53.7 dB.
 
 Large signal, the model applies the decay law 4a^2 - 2a - 1 (C. Mead, "Analog VLSI and
 Neural Systems", chapter "Second-Order Section", "Recovery from Large Transients") with the
 slew currents from the DC curves, and a general form for unequal currents and capacitors. At
 a = 0.375 the amplitude of a slewing cycle falls by more than itself each half-cycle, so a
 full-supply step cannot lock. The plain section (alpha = a = 0.875) gives +0.31 and locks.
+
+Beside the law, nerlock/largesignal.py gives a verdict in time. It drives the section's two
+node equations with the step bench's source and reads the bench's ringing at out (the
+buffer's gain times v3, peak-to-peak over 2-4 ms after each step). Each amplifier enters
+with its DC curve, held at its end values beyond the +/-0.8 V sweep (both ends are
+saturated), and its output conductance, and each node with its capacitance from the
+small-signal network. An output's current falls to zero at the rail it drives by the
+weak-inversion drain law 1 - exp(-V_DS/UT). The model bench runs the section as built and a
+classic section in which A3 is 1.75 copies of A1 (its DC curve and output conductance), so
+alpha = a = 0.875. The section cycles where the ringing exceeds the ringing row's 5 mV, and
+the settling time is the time from the input's return to VCM until out stays within 2.5 mV.
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| as built, ls_ring_mv (step bench ring_mv) | 0.0157 (0.049) | 0.0895 (0.150) | 0.0020 (0.006) |
+| as built, ls_cycle, ls_settle_ms | 0, 0.38 | 0, 0.45 | 0, 0.32 |
+| classic, ls_plain_ring_mv | 1219 | 44.0 | 1466 |
+| classic, ls_plain_cycle, ls_plain_settle_ms | 1, 2.66 | 1, 1.26 | 1, 2.89 |
+| patched copy, ls_ring_mv (step bench ring_mv) | 1312 (758) | 893 (9.47) | 1522 (823) |
+| patched copy, ls_cycle, ls_settle_ms | 1, 3.00 | 1, 2.60 | 1, 3.00 |
+
+The model's figures come from `signoff sim signoff/nerlock.toml model --corner C --samples 0
+-j 1 --out build/signoff/largesig/model_C` at each corner on the tree at b32105a,
+2026-12-25. The patched copy's come from the same command with `--out
+build/signoff/largesig/plain_model_C` in the plain-section fault's scratch copy (D15), where
+the model simulates the patched A3. The step bench figures of the section as built are CI's
+(Nerlock, section Results), and those of the patched copy are the plain_step runs of D15. A
+settling time of 3.00 ms is the whole record, so that ring still runs at its end.
+
+At each corner the section as built decays and the classic section fails the ringing row.
+The classic section is close to its own boundary, though. Its ring dies 1.3 to 2.9 ms after
+the input's return instead of holding, and at slow_cold the window catches only its tail.
+With A3's own output conductance in place of 1.75 times A1's, the classic ring holds to the
+record's end at all three corners (scratch runs of nerlock/largesignal.py on the blocks of
+the same runs). On the patched copy the model and the transistors agree that the ringing row
+fails at every corner and that slow_cold is where the cycle dies. At tt and fast_hot the
+model's cycle is 1.7 to 1.9 times larger than the transistors', and at slow_cold it lasts
+2.6 ms where the transistors' dies within 0.5 ms. The model's nodes swing between the supply
+rails, while on the step bench v3 stays between 0.29 and 1.50 V at tt on the patched copy,
+inside the amplifiers' input common-mode range, which the DC curves at VCM do not hold. The
+model's ringing of the section as built reads 0.3 to 0.6 times the step bench's, and it
+holds no excess phase, so its Q in time is that of the DC slopes.
+
+On the tree at 195ea5e, with the diffusors in moderate inversion, the verdict changes for
+the classic section. The model's classic section decays at every corner (ls_plain_ring_mv
+1.65, 1.09 and 0.42 mV at tt, slow_cold and fast_hot, settling in 0.8 to 0.9 ms), while the
+decay law still reads +0.31 for a = 0.875. These come from the model command above with
+`--out build/signoff/largesig/model_C_195ea5e`, 2026-12-25. On the rebased plain-section
+copy of D15 (alpha 0.871-0.872, a 0.868-0.874) the model reads 1.28, 0.88 and 0.30 mV
+(`--out build/signoff/largesig/plain_model_C` in that copy) and the step bench 0.213, 0.122
+and 0.150 mV, so the model and the transistors agree that this classic section decays, where
+the law says it locks. The section as built at 195ea5e reads 0.086, 0.236 and 0.028 mV in
+the model.
 
 The bank-ratio fault (tests/faults/bank_ratio.patch, one unit too many under A3's tail side
 a) moves the model's Q from 3.95 to 12.7 at tt, and the row model_q_range fails. The ac deck
@@ -322,33 +651,35 @@ in the section. We have not analysed that case further.
 
 A1, A2 (nerlock_ota_fwd) and A3 (nerlock_ota_fb) are one circuit with two sizings. Each is a
 split-tail nfet pair whose sources ta and tb sit on their own bank sinks. Two antiparallel
-weak-inversion diffusors between the sources degenerate the pair. Each diffusor's gate is
-held by its own diode replica on one source, fed from a pfet mirror of the bank's ir sink, so
-the degeneration costs no DC drop and uses no resistor. The pair MDA, MDB conducts
-2 I_F sinh(dVs/UT), with I_F = (S_d/S_r) I_rep, so its conductance at balance is 2 I_F/UT and
-it does not saturate (D1). The output current I(M1A) - I(M1B) leaves through the pfet mirror.
+diffusors between the sources degenerate the pair. Each diffusor's gate is held by its own
+diode replica on one source, fed from a pfet mirror of the bank's ir sink, so the degeneration
+costs no DC drop and uses no resistor. Replicas and diffusors run in moderate inversion (D22).
+With the replica pinning the diffusor's gate a fixed pinch-off voltage v_p above its own
+source, the pair conducts Is (F(v_p + dVs) - F(v_p - dVs)) with F the EKV forward current, which
+is 2 I_F sinh(dVs/UT) in weak inversion and linear in dVs in strong inversion. It does not
+saturate (D1). The output current I(M1A) - I(M1B) leaves through the pfet mirror.
 
 | | A1, A2 | A3 |
 |---|---|---|
-| pair side current I0 | 80 nA | 60 nA |
+| pair side current I0 | 80 nA | 80 nA |
 | replica feed I_rep | 20 nA | 20 nA |
-| S_d/S_r | 3.73/12 = 0.31 (one diffusor, three replicas a side) | 8.4/8 = 1.05 (two and two) |
-| I_F | 6.2 nA | 21 nA |
-| c = I0/(2 I_F) | 6.4 | 1.43 |
-| G at tt | 0.5425 uS | 0.948 uS |
-| largest output current | 159 nA | 120 nA |
-| linear range VL = imax/G | 294 mV | 126 mV |
+| replica, a side | W/L 0.42/36 (two L=18 segments) | the same |
+| diffusors, a side | one of W/L 0.65/69 (four L=17.25 segments) | two of W/L 0.65/55.6 (four L=13.9 segments, joined between segments) |
+| bank units under each tail side | 5 | 5 |
+| G at tt | 0.527 uS | 0.943 uS |
+| largest output current | 159 nA | 159 nA |
+| linear range VL = imax/G | 302 mV | 169 mV |
 
-Figures from `signoff sim signoff/nerlock.toml ota --corner tt` at commit 0999b4d (drawn cells
-extracted). They give VL1/VL3 = 2.33, a = 0.375 and alpha = G3/(2 G1) = 0.874 before the
-excess phase and the output conductances.
+Figures from `signoff sim signoff/nerlock.toml ota --corner tt --samples 0` at commit 195ea5e
+(drawn cells extracted). They give VL1/VL3 = 1.79, a = 0.500 and alpha = G3/(2 G1) = 0.894
+before the excess phase and the output conductances.
 
-In weak inversion the pair and the diffusors give kappa v/UT = 2 atanh(x) + asinh(c x), with
-x the output current over 2 I0. The cubic term of that series is 2/3 - c^3/6, so a pair
-degenerated at c = 1.59 has no third-order term. A3 sits near it (c = 1.43), while A1 and A2
-must keep c large for the linear-range ratio that holds a below 0.6. The diffusor widths are
-the trims: a wider A1/A2 diffusor raises I_F, lowers the degeneration and raises G1 and f0;
-a wider A3 diffusor raises G3 and Q.
+Every diffusor and replica is W=0.65 or 0.42 in segments of 13.9-18 um, one width bin for the
+diffusors of both amplifiers, so that G3 tracks G1 over process and temperature. Segments stay
+at 18 um or under, since the kit's nfet bin at W=0.42 fails its parameter check at slow_cold
+from L=18.9. The segment lengths are the trims: a shorter A1/A2 segment raises G1 and f0, a
+shorter A3 segment raises G3 and Q. In the layout each segment is one strip, side B's
+segment sits beside side A's, and the order swaps row by row.
 
 ## Benches
 
