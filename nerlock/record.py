@@ -530,9 +530,9 @@ def write_markdown(thd, mismatch, ac, models, iref):
     out += [""] + _runs_lines([r for _, r, _ in thd]) + [""]
 
     out += ["## The model against the THD sweep", "",
-            "The model (nerlock/model.py) takes each amplifier's DC curve and G's common-mode "
-            "slope from the model bench's block simulations at the corner, and drives them with "
-            "the linear section's phasors at f0. The largest output at -40 dB THD is "
+            "The model (nerlock/model.py) drives the amplifiers, the buffer and the input pins "
+            "in block simulations at the corner with the section's own phasors at f0, and takes "
+            "each harmonic and gain change from them. The largest output at -40 dB THD is "
             "interpolated in log amplitude between the sweep's points.", "",
             "| corner | source | " + " | ".join(f"{t} mVpp" for t in THD_TARGETS_MVPP)
             + " | largest output at -40 dB THD (mVpp) |",

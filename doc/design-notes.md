@@ -642,10 +642,14 @@ the law says it locks. The section as built at 195ea5e reads 0.086, 0.236 and 0.
 the model.
 
 The bank-ratio fault (tests/faults/bank_ratio.patch, one unit too many under A3's tail side
-a) moves the model's Q from 3.95 to 12.7 at tt, and the row model_q_range fails. The ac deck
-on the same faulted section reads Q 8.63, so the model's error under that fault is 47 %. The
-model holds every amplifier at balance, while the faulted A3 carries a 20 nA offset current
-in the section. We have not analysed that case further.
+a) moved the model's Q from 3.95 to 12.7 at tt on the weak-inversion amplifiers (ac deck 8.63),
+and the row model_q_range failed. On the moderate-inversion amplifiers A3's tail is 5 units,
+so one more is a smaller step. The model's Q reads 6.20 at tt and 6.28 at slow_cold under the
+fault, inside the row (ac Q 5.89 and 5.81), and at fast_hot the unbalanced tail puts v3 27 mV
+off VCM, so the model's section deck writes no AC data and the row gets no figure (`signoff
+sim signoff/nerlock.toml model --corner C --samples 0 -j 1` in a patched scratch copy of the
+tree after 195ea5e). signoff does not count either as a catch, and CI's run at 202d0a4 lists
+the fault as a miss (signoff/pending).
 
 ## Amplifiers
 

@@ -45,7 +45,7 @@ The next table gives the gain at f0 against the small-signal gain, in dB, at eac
 
 ## The model against the THD sweep
 
-The model (nerlock/model.py) takes each amplifier's DC curve and G's common-mode slope from the model bench's block simulations at the corner, and drives them with the linear section's phasors at f0. The largest output at -40 dB THD is interpolated in log amplitude between the sweep's points.
+The model (nerlock/model.py) drives the amplifiers, the buffer and the input pins in block simulations at the corner with the section's own phasors at f0, and takes each harmonic and gain change from them. The largest output at -40 dB THD is interpolated in log amplitude between the sweep's points.
 
 | corner | source | 25 mVpp | 50 mVpp | 100 mVpp | 200 mVpp | 300 mVpp | 400 mVpp | largest output at -40 dB THD (mVpp) |
 |---|---|---|---|---|---|---|---|---|
