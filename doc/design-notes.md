@@ -453,7 +453,7 @@ fast_hot (commit 195ea5e, 2026-12-25), the long record's gain sweep and 300-samp
 |---|---|---|
 | THD at 100 mVpp, tt / fast_hot (dB) | -43.2 / -41.9 | -67.1 / -60.5 |
 | THD, worst of 30 samples at fast_hot (dB) | -39.8 | -58.3 |
-| gain at f0 at 100 mVpp over small-signal, tt / slow_cold / fast_hot (dB) | -2.8 / -2.8 / -2.7 | -0.55 / -0.64 / -0.46 |
+| gain at f0 at 100 mVpp over small-signal, tt / slow_cold / fast_hot (dB) | -2.8 at tt (long record), -2.2 at fast_hot (thd bench) | -0.55 / -0.64 / -0.46 |
 | compression, 30 samples at fast_hot (dB) | | -0.52 to -0.33 |
 | slew ratio a | 0.375 | 0.500 |
 | VL of A1/A2, A3 at tt (mV) | 294, 126 | 302, 169 |
