@@ -22,7 +22,6 @@ import glob
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -505,17 +504,12 @@ def figures(f0, phasors, z, blocks, amplitudes_mvpp):
 # ---------------------------------------------------------------------------
 
 def ngspice(workdir, name, text):
-    """Run one deck, one thread; its log text, or BudgetError."""
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(workdir, name + ".log"), "w") as log:
-        rc = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=log,
-                            stderr=subprocess.STDOUT).returncode
-    output = open(os.path.join(workdir, name + ".log")).read()
-    if rc != 0 or re.search(r"^\s*error", output, re.I | re.M):
-        raise BudgetError(f"budget: ngspice failed on {name}.sp (see {name}.log)")
-    return output
+    """Run one deck, one thread, as the model does; its log text, or BudgetError."""
+    from nerlock import model
+    try:
+        return model.ngspice(workdir, name, text)
+    except model.ModelError as exc:
+        raise BudgetError(str(exc).replace("model:", "budget:", 1)) from exc
 
 
 def parse_amplitudes(text):
