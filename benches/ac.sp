@@ -1,5 +1,6 @@
 Nerlock ac: f0 and Q of the section from the source through 50 kOhm, 2 pF load
 .include cells/nerlock.spice
+.include benches/estimates.sp
 .param vcm=1.0
 vdd vdd 0 {vdd}
 
@@ -12,6 +13,7 @@ bref vrs iref i={100n*irefscale}*(temper+273.15)/300.15
 vsrc src 0 dc {vcm} ac 1
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
+Cpw out vdd {cpw}  $ buffer's p-well junction, estimate
 
 * 2 pF sampling load
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4

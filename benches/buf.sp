@@ -1,5 +1,6 @@
 Nerlock buffer bench: FVF nerlock_buf into a 2 pF MIM load (gain, window, loop margin, HD3, supply)
 .include cells/nerlock_buf.spice
+.include benches/estimates.sp
 
 * supply and bias, ramped from 0 V in 10 us for the transient
 * The ideal 100 nA sink stands in for the bank in this block bench only.
@@ -11,6 +12,8 @@ Vcm ncm 0 DC 1.0 PWL(0 0 10u 1.0)
 Vsig in ncm DC 0 SIN(0 0.05 10k 1m)
 
 Xdut in out ib x g vdd 0 nerlock_buf
+
+Cpw out vdd {cpw}  $ M1's p-well junction beyond its linear extraction, estimate
 
 * 2 pF sampling load (2.003 pF at tt)
 XCL out 0 sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1

@@ -1,5 +1,6 @@
 Nerlock loops: phase margins of A1, A2 (follower-integrators) and of the FVF loop; A1/A2 phase at f0
 .include cells/nerlock.spice
+.include benches/estimates.sp
 .param vcm=1.0 run1=1 run2=0
 vdd vdd 0 {vdd}
 vcm cm 0 {vcm}
@@ -22,6 +23,7 @@ xl1a2 l1v2 l1v3 l1v3 l1t2a l1t2b l1r2 vdd 0 nerlock_ota_fwd
 * A3 biased with its inputs at VCM, so the section's own damping stays out of this loop
 xl1a3 cm cm l1v2 l1t3a l1t3b l1r3 vdd 0 nerlock_ota_fb
 xl1buf l1v3 l1out l1ib l1bx l1bx vdd 0 nerlock_buf
+Cpwl1 l1out vdd {cpw}  $ p-well junction, estimate
 xl1cl l1out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 * second A3, its input gate on v2
 vrs1d vrs1d 0 {vdd}
@@ -40,6 +42,7 @@ Ilp2 0 l2v3 dc 0 ac {run2}
 xl2c l2c1 l2v3 0 nerlock_cpair
 vl2c1 l2c1 0 {vcm}
 xl2buf l2v3 l2out l2ib l2bx l2bx vdd 0 nerlock_buf
+Cpwl2 l2out vdd {cpw}  $ p-well junction, estimate
 xl2cl l2out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 vl2do l2do 0 {vcm}
 xl2a3d cm l2v3 l2do l2t3a l2t3b l2r3 vdd 0 nerlock_ota_fb
@@ -49,6 +52,7 @@ vrsb vrsb 0 {vdd}
 brefb vrsb irefb i=100n*(temper+273.15)/300.15
 xbb irefb tterm tterm tterm tterm tterm tterm rterm rterm rterm lbib vdd 0 nerlock_bias
 xlbbuf cm lbout lbib lbx lbg vdd 0 nerlock_buf
+Cpwlb lbout vdd {cpw}  $ p-well junction, estimate
 VlpB lbg lbx dc 0 ac {run1}
 IlpB 0 lbx dc 0 ac {run2}
 xlbcl lbout 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4

@@ -1,5 +1,6 @@
 Nerlock noise: output noise from 100 Hz to 100 kHz, integrated, from .noise
 .include cells/nerlock.spice
+.include benches/estimates.sp
 .param vcm=1.0
 vdd vdd 0 {vdd}
 
@@ -11,6 +12,7 @@ bref vrs iref i=100n*(temper+273.15)/300.15
 vsrc src 0 dc {vcm} ac 1
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
+Cpw out vdd {cpw}  $ buffer's p-well junction, estimate
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 
 * The deck keeps the default sparse solver, because KLU breaks .noise.

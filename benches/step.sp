@@ -1,5 +1,6 @@
 Nerlock step: two full-supply input steps; ringing from 2 ms after each, and v2/v3 drift
 .include cells/nerlock.spice
+.include benches/estimates.sp
 .param vcm=1.0
 
 * supply and reference ramp in 10 us
@@ -15,6 +16,7 @@ rs src vin 50k
 
 * section and load
 x1 vin out iref vdd 0 nerlock
+Cpw out vdd {cpw}  $ buffer's p-well junction, estimate
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 
 .control

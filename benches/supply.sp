@@ -1,5 +1,6 @@
 Nerlock supply: mean supply current at rest after power-up from 0 V
 .include cells/nerlock.spice
+.include benches/estimates.sp
 .param vcm=1.0
 
 * supply and reference ramp in 10 us
@@ -12,6 +13,7 @@ bref vrs iref i=100n*(temper+273.15)/300.15*min(time/10u, 1)
 vsrc src 0 pwl(0 0 10u {vcm})
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
+Cpw out vdd {cpw}  $ buffer's p-well junction, estimate
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 
 .control

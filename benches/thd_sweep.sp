@@ -1,5 +1,6 @@
 Nerlock thd_sweep: THD at f0 against output amplitude, 25 to 400 mVpp, the drive rescaled for each
 .include cells/nerlock.spice
+.include benches/estimates.sp
 * pu = 0 holds the supplies steady for the operating point and AC, and pu = 1 ramps them from 0.
 .param vcm=1.0 amp=0.0125 fsig=10k pu=0
 
@@ -12,6 +13,7 @@ bref vrs iref i=100n*(temper+273.15)/300.15*(pu > 0.5 ? min(time/10u, 1) : 1)
 vsrc src 0 dc {vcm} ac 1 sin({vcm} {amp} {fsig} 0.2m)
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
+Cpw out vdd {cpw}  $ buffer's p-well junction, estimate
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 
 .control

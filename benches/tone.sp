@@ -1,5 +1,6 @@
 Nerlock tone: the whole section's function in transient, 10 mVpp at 1, 10 and 100 kHz
 .include cells/nerlock.spice
+.include benches/estimates.sp
 .param vcm=1.0 fsig=1k
 
 * supply and reference ramp in 10 us
@@ -11,6 +12,7 @@ bref vrs iref i=100n*(temper+273.15)/300.15*min(time/10u, 1)
 vsrc src 0 dc {vcm} sin({vcm} 5m {fsig} 0.2m)
 rs src vin 50k
 x1 vin out iref vdd 0 nerlock
+Cpw out vdd {cpw}  $ buffer's p-well junction, estimate
 xcl out 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4
 
 .control

@@ -18,14 +18,9 @@ XM1 x in out out sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * shunt device
 XM2 out g vss vss sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong inversion (Vov ~0.31 V) lifts the window's upper edge; low gm2 keeps the loop slow
 
-* loop compensation
-XCC x vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6 MF=1  $ 2 pF MIM: UGF ~0.45 MHz, a third of gm1/CL; tracks the MIM load
-
-* estimated wire loads
-Cw_x   x   vss 5f
-Cw_g   g   vss 3f
-Cw_ib  ib  vss 3f
-Cw_in  in  vss 2f
-Cw_out out vss 5f
-Cj_pw  out vdd 30f  $ M1's isolated p-well to deep n-well junction
+* loop compensation, four units on one vss plate
+XCC1 x vss sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1  $ 2.00 pF in all at tt: UGF ~0.45 MHz, a third of gm1/CL; tracks the MIM load
+XCC2 x vss sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1  $ units inside the kit's 30 um PCell range
+XCC3 x vss sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
+XCC4 x vss sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1
 .ends nerlock_buf

@@ -2,8 +2,10 @@ Nerlock design review record
 ============================
 
 We keep one row for each fault found in the review of the plan (R1-R10, S1)
-in the review of the first cut (T1-T6, V1-V3) and in the review of the drawn
-core, the model and the datasheet (W1-W5). A finding is high when a
+in the review of the first cut (T1-T6, V1-V3), in the review of the drawn
+core, the model and the datasheet (W1-W5) and in the review of the plan for
+the macro (X5 and its minor notes; X1-X4 concern the fourth-order channel,
+which is not built yet). A finding is high when a
 binding row would fail or the section would lock into the limit cycle, medium
 when it costs margin or makes a bench read wrong, and low when it concerns
 only the record or the style. Runs are
@@ -231,3 +233,31 @@ a row says otherwise.
        D15).
      - Faults plain_section (listed in signoff/pending) and a3_tail. The
        model bench's ls_ring_mv, ls_cycle and ls_plain_* figures.
+   * - **X5** Once the top level is drawn, its estimated wire loads leave
+       the section's netlist, so every locked row would run with no
+       top-level capacitance while only the macro's own Q saw the whole
+       extraction.
+     - medium
+     - The models configuration lists the macro with its layout beside its
+       leaves, so every section bench simulates the flat extraction of the
+       whole macro, top-level wiring included, and the model takes the top
+       level's capacitance on v2 and v3 from the same netlist (D25). The
+       top level lowers f0 by 0.4 % and Q by about 1 %.
+     - Every locked row in CI's ``signoff run signoff/nerlock.toml``. The
+       table of f0, Q, THD and ringing with and without the top level's
+       capacitance in D25 (``signoff/record/nerlock_leaves.toml``).
+   * - **X minor** Minor notes of the same review: the slew ratio as built
+       (0.375 then) lay outside the plan's old budget, the buffer's 2 pF Cc
+       as one 31.6 um unit was beyond the kit PCell's 30 um, and two notes
+       on the fourth-order channel (section 1 runs at about a third of the
+       output amplitude, the trim DAC draws about 0.3 uA).
+     - low
+     - Cc is four 15.65 um units, 2.0006 pF at tt (D23). The slew ratio
+       is 0.50 since the moderate-inversion redesign (D22), above the
+       budget's 0.30-0.40 and inside the project row's 0.6: the decay law
+       reads -1.0 a half-cycle and the ringing row holds in every sample.
+       The channel's two notes belong to its own work, which is not built
+       yet.
+     - buf bench and ``signoff/nerlock_buf.toml`` (buffer_window at three
+       corners); ota bench, row slew_ratio; step bench, the ringing rows.
+       The channel: not built (later work).

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -125,6 +126,7 @@ class Layout:
         self.cell = gdstk.Cell(name)
         self.tracks = []  # (net, y, stub xs)
         self.boxes = []  # diffusion of the pfet rows not yet in a well
+        self.spines = {}  # met3 spines: net -> (xs, bottom, top)
 
     def row(self, items, top, flip, kind, tap_net, tap_span=None):
         """Places strips centred on x = 0 below top, and returns the row's bottom.
@@ -265,6 +267,7 @@ class Layout:
         for net, xs in spines.items():
             for x in xs:
                 rect(self.cell, "met3", x - SPINE / 2, min(heights[net]) - 0.2, x + SPINE / 2, max(heights[net]) + 0.2)
+            self.spines[net] = (xs, min(heights[net]) - 0.2, max(heights[net]) + 0.2)
 
     def label(self, net, layer="met2", at=None):
         if at is None:
@@ -275,6 +278,8 @@ class Layout:
 
 
 # CELLS
+
+LAYOUTS = {}  # the amplifiers' tracks and spines, for the top cell's wiring
 
 
 def ota(name, sizes):
@@ -336,11 +341,13 @@ def ota(name, sizes):
     for i, (a, b) in enumerate(SIDES):
         spines[a], spines[b] = [-SPINE_PITCH * (i + 1)], [SPINE_PITCH * (i + 1)]
     layout.route(spines, [-side, side], "vss")
+    layout.ring_box = (-edge, ring_bottom, edge, ring_top)
 
     # ports
     for net in ("inp", "inn", "out", "ta", "tb", "ir", "vdd"):
         layout.label(net)
     layout.label("vss", "met1", (-side, (ring_top + ring_bottom) / 2))
+    LAYOUTS[name] = layout
     return layout.cell
 
 
@@ -491,10 +498,430 @@ def draw_cpair():
     return cell
 
 
+# TOP CELL
+# The leaves keep met1-met3 to themselves (the capacitor pair and the buffer's Cc also met4).
+# The section's nets run as met3 tracks in the two channels and met4 drops over the leaves,
+# the supplies as met5 straps: vdd from the left edge, vss from the right, so the two never cross.
+WIRE = 0.4             # met3 and met4 signal wires
+WIRE_GAP = 0.6         # between two signal wires of the top cell
+CLEAR = 0.4            # signal wire to leaf metal on the same layer
+STRAP = 2.0            # met5 supply straps
+STRAP_GAP = 2.0
+CELL_GAP = 6.0         # leaf to leaf; the buffer's deep n-well needs 4.5 to other nwell
+EDGE = 5.0             # leaves to the macro's edge, room for a supply trunk
+CHANNEL_PITCH = 1.0    # met3 tracks in a channel
+VIA = {"via1": (0.15, "met1", "met2"), "via2": (0.2, "met2", "met3"),
+       "via3": (0.2, "met3", "met4"), "via4": (0.8, "met4", "met5")}
+PATCH = {  # metal around a via: (along x, along y)
+    ("met1", "via1"): (0.32, 0.32), ("met2", "via1"): (0.48, 0.32), ("met2", "via2"): (0.48, 0.32),
+    ("met3", "via2"): (0.5, 0.5), ("met3", "via3"): (0.5, 0.5), ("met4", "via3"): (0.5, 0.5),
+    ("met4", "via4"): (1.2, 1.2), ("met5", "via4"): (2.0, 2.0),
+}
+STACK = ["met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5"]
+LAYER.update({"met5": (72, 20), "via4": (71, 44)})
+TEXT.update({"met5": (72, 5)})
+
+
+class Top:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.leaves = {}      # instance -> (cell, x, y)
+        self.references = {}
+        self.shapes = []      # (layer, box, net) drawn here
+        self._metal = {}
+
+    def place(self, instance, leaf, left, top, rotation=0):
+        """Places a leaf, turned by a multiple of 90 degrees, by its outline's upper left corner."""
+        turned = gdstk.Reference(leaf, (0, 0), rotation=math.radians(rotation))
+        (x0, _), (_, y1) = turned.bounding_box()
+        reference = gdstk.Reference(leaf, (snap(left - x0), snap(top - y1)), rotation=math.radians(rotation))
+        self.cell.add(reference)
+        self.leaves[instance] = (leaf, *reference.origin)
+        self.references[instance] = reference
+
+    def outline(self, instance):
+        (x0, y0), (x1, y1) = self.references[instance].bounding_box()
+        return x0, y0, x1, y1
+
+    def frame(self, instance, box):
+        """A box of a leaf's own frame in the top cell's."""
+        reference = self.references[instance]
+        shape = gdstk.rectangle(box[:2], box[2:])
+        shape.rotate(reference.rotation)
+        shape.translate(*reference.origin)
+        (x0, y0), (x1, y1) = shape.bounding_box()
+        return snap(x0), snap(y0), snap(x1), snap(y1)
+
+    def metal(self, layer):
+        """The leaves' shapes on a layer, as boxes in the top cell's frame."""
+        if layer not in self._metal:
+            number, datatype = LAYER[layer]
+            boxes = []
+            for reference in self.references.values():
+                for polygon in reference.get_polygons(layer=number, datatype=datatype):
+                    (x0, y0), (x1, y1) = polygon.bounding_box()
+                    boxes.append((x0, y0, x1, y1))
+            self._metal[layer] = boxes
+        return self._metal[layer]
+
+    def free(self, layer, box, margin):
+        x0, y0, x1, y1 = box
+        return not any(a < x1 + margin and c > x0 - margin and b < y1 + margin and d > y0 - margin
+                       for a, b, c, d in self.metal(layer))
+
+    def box(self, layer, x0, y0, x1, y1, net):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        rect(self.cell, layer, *box)
+        self.shapes.append((layer, box, net))
+
+    def wire(self, layer, x0, y0, x1, y1, net, width=WIRE):
+        """A straight wire between two points, its ends squared off half a width beyond them."""
+        h = width / 2
+        self.box(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net)
+
+    def via(self, x, y, low, high, net):
+        """A stack of vias at one point from metal low up to metal high, each with its patches."""
+        levels = STACK[STACK.index(low):STACK.index(high) + 1]
+        for i in range(1, len(levels), 2):
+            cut = levels[i]
+            size = VIA[cut][0]
+            rect(self.cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+            for metal in (levels[i - 1], levels[i + 1]):
+                w, h = PATCH[metal, cut]
+                self.box(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2, net)
+
+    def label(self, net, layer, x, y):
+        number, texttype = TEXT[layer]
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=texttype))
+
+    def check(self):
+        """Shapes of two nets drawn here keep their spacing on every layer."""
+        spacing = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
+        by_layer = {}
+        for layer, box, net in self.shapes:
+            by_layer.setdefault(layer, []).append((box, net))
+        for layer, items in by_layer.items():
+            gap = spacing[layer]
+            for i, (a, net_a) in enumerate(items):
+                for b, net_b in items[i + 1:]:
+                    if net_a != net_b and a[0] < b[2] + gap and a[2] > b[0] - gap \
+                            and a[1] < b[3] + gap and a[3] > b[1] - gap:
+                        raise ValueError(f"top cell: {net_a} and {net_b} too close on {layer} at {a} {b}")
+
+
+def pads(leaf):
+    """A drawn leaf's ports: the met3 pad under each met3 label, in the leaf's frame."""
+    number, datatype = LAYER["met3"]
+    polygons = [p.bounding_box() for p in leaf.get_polygons(layer=number, datatype=datatype)]
+    found = {}
+    for label in leaf.labels:
+        if (label.layer, label.texttype) != TEXT["met3"]:
+            continue
+        x, y = label.origin
+        under = [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in polygons if x0 <= x <= x1 and y0 <= y <= y1]
+        if not under:
+            raise ValueError(f"{leaf.name}: label {label.text} has no met3 pad under it")
+        found[label.text] = min(under, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    return found
+
+
+def landing(top, instance, net, toward, end="top"):
+    """Where an amplifier port is reached from met4: its spine's top or bottom end, else a free
+    place on its met2 track nearest to x = toward (in the top cell's frame)."""
+    leaf, ox, oy = top.leaves[instance]
+    layout = LAYOUTS[leaf.name]
+    if net in layout.spines:
+        xs, bottom, top_y = layout.spines[net]
+        return ox + xs[0], oy + (top_y - 0.3 if end == "top" else bottom + 0.3), "met3"
+    candidates = []
+    for track, y, xs in layout.tracks:
+        if track != net:
+            continue
+        x = min(xs)
+        while x <= max(xs) + 1e-9:
+            px, py = ox + x, oy + y
+            clear_of_stubs = all(abs(x - stub) > 0.35 for stub in xs)
+            if clear_of_stubs and top.free("met3", (px - 0.25, py - 0.25, px + 0.25, py + 0.25), 0.35):
+                candidates.append((px, py))
+            x = snap(x + 0.05)
+    if not candidates:
+        raise ValueError(f"{instance}.{net}: no free place on its track for a via to met3")
+    x, y = min(candidates, key=lambda c: abs(c[0] - toward))
+    return x, y, "met2"
+
+
+def ring_landing(top, instance, toward):
+    """A free place on an amplifier's P tap ring, bottom side, for the vss stack."""
+    leaf, ox, oy = top.leaves[instance]
+    x0, y0, x1, _ = LAYOUTS[leaf.name].ring_box
+    y = oy + y0 + TAP / 2
+    best = None
+    x = x0 + 1.0
+    while x <= x1 - 1.0:
+        px = ox + x
+        if top.free("met2", (px - 0.24, y - 0.16, px + 0.24, y + 0.16), 0.3) and \
+                top.free("met3", (px - 0.25, y - 0.25, px + 0.25, y + 0.25), 0.35) and \
+                top.free("met4", (px - 0.6, y - 0.6, px + 0.6, y + 0.6), 0.4):
+            if best is None or abs(px - toward) < abs(best - toward):
+                best = px
+        x = snap(x + 0.1)
+    if best is None:
+        raise ValueError(f"{instance}: no free place on the tap ring for the vss stack")
+    return best, y
+
+
+def draw_nerlock():
+    top = Top("nerlock")
+    fwd = ota("nerlock_ota_fwd", OTA_FWD)
+    fb = ota("nerlock_ota_fb", OTA_FB)
+    cpair = draw_cpair()
+    bias = draw_bias()
+    buffer = draw_buf()
+
+    # FLOORPLAN
+    # amplifier row A1, A3, A2 with their tops aligned, the pair above, the bank below,
+    # the buffer turned on its side right of A2, its inputs facing the pair
+    width = lambda cell: cell.bounding_box()[1][0] - cell.bounding_box()[0][0]
+    row_top = 0.0
+    left = 0.0
+    for instance, amplifier in (("xa1", fwd), ("xa3", fb), ("xa2", fwd)):
+        top.place(instance, amplifier, left, row_top)
+        left += width(amplifier) + CELL_GAP
+    row_left, row_bottom, _, _ = top.outline("xa1")
+    row_bottom = min(top.outline(i)[1] for i in ("xa1", "xa2", "xa3"))
+    row_right = top.outline("xa2")[2]
+    middle = (row_left + row_right) / 2
+
+    channel_a = [row_top + 3.0 + CHANNEL_PITCH * i for i in range(2)]  # v2, v3
+    cpair_top = channel_a[-1] + 3.0 + (cpair.bounding_box()[1][1] - cpair.bounding_box()[0][1])
+    top.place("xc", cpair, middle - width(cpair) / 2, cpair_top)
+
+    top.place("xbuf", buffer, row_right + CELL_GAP + 6.0, row_top, rotation=-90)
+    buffer_pads = {net: top.frame("xbuf", box) for net, box in pads(buffer).items()}
+    buf_left, buf_bottom, buf_right, _ = top.outline("xbuf")
+
+    outputs = ["t1a", "r1", "t1b", "t3a", "r3", "t3b", "t2a", "r2", "t2b", "ib"]
+    channel_b = [row_bottom - 3.0 - CHANNEL_PITCH * i for i in range(len(outputs))]
+    top.place("xbias", bias, middle - width(bias) / 2, channel_b[-1] - 3.0)
+    bank_pads = {net: top.frame("xbias", box) for net, box in pads(bias).items()}
+    centre = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    # CHANNEL A: v2 and v3
+    def drop(instance, port, net, channel_y, toward):
+        x, y, layer = landing(top, instance, port, toward)
+        top.via(x, y, layer, "met4", net)
+        top.wire("met4", x, y, x, channel_y, net)
+        top.via(x, channel_y, "met3", "met4", net)
+        return x
+
+    v2, v3 = channel_a
+    xs = {"v2": [], "v3": []}
+    drops = [
+        ("xa1", "out", "v2"),
+        ("xa1", "inn", "v2"),
+        ("xa3", "inp", "v2"),
+        ("xa3", "out", "v2"),
+        ("xa2", "inp", "v2"),
+        ("xa3", "inn", "v3"),
+        ("xa2", "inn", "v3"),
+        ("xa2", "out", "v3"),
+    ]
+    for instance, port, net in drops:
+        _, ox, _ = top.leaves[instance]
+        toward = ox - 10 if net == "v2" else ox + 10
+        xs[net].append(drop(instance, port, net, {"v2": v2, "v3": v3}[net], toward))
+
+    # capacitor plates: the pair's spines carried down into the channel
+    _, px, py = top.leaves["xc"]
+    for net, port, channel_y in (("v2", "c1", v2), ("v3", "c2", v3)):
+        spine = next(l for l in cpair.labels if l.text == port)
+        x = px + spine.origin[0]
+        spine_bottom = min(b[1] for b in top.metal("met4") if b[0] <= x <= b[2] and b[3] > py)
+        top.wire("met4", x, spine_bottom + 0.3, x, channel_y, net, 0.6)
+        top.via(x, channel_y, "met3", "met4", net)
+        xs[net].append(x)
+
+    # v3 straight down into the buffer's input
+    x, y = centre(buffer_pads["in"])
+    y = buffer_pads["in"][3] - 0.5
+    top.via(x, y, "met3", "met4", "v3")
+    top.wire("met4", x, y, x, v3, "v3")
+    top.via(x, v3, "met3", "met4", "v3")
+    xs["v3"].append(x)
+    for net, channel_y in (("v2", v2), ("v3", v3)):
+        top.wire("met3", min(xs[net]), channel_y, max(xs[net]), channel_y, net)
+
+    # buffer's x and g joined over its edge, under the channel
+    strap_y = row_top + 1.2
+    for port in ("x", "g"):
+        x, y = centre(buffer_pads[port])
+        top.wire("met3", x, y, x, strap_y, "bx")
+    top.wire("met3", centre(buffer_pads["x"])[0], strap_y, centre(buffer_pads["g"])[0], strap_y, "bx")
+
+    # CHANNEL B: the bank's outputs
+    port_of = {"t1a": ("xa1", "ta"), "t1b": ("xa1", "tb"), "r1": ("xa1", "ir"),
+               "t2a": ("xa2", "ta"), "t2b": ("xa2", "tb"), "r2": ("xa2", "ir"),
+               "t3a": ("xa3", "ta"), "t3b": ("xa3", "tb"), "r3": ("xa3", "ir")}
+    for net, channel_y in zip(outputs, channel_b):
+        bank_x = centre(bank_pads[net])[0]
+        bank_y = bank_pads[net][3] - 0.5
+        top.via(bank_x, bank_y, "met3", "met4", net)
+        top.wire("met4", bank_x, bank_y, bank_x, channel_y, net)
+        top.via(bank_x, channel_y, "met3", "met4", net)
+        if net == "ib":
+            # up the buffer's far side into its corner pad, the last step on met3
+            far_x = buf_right + 1.5
+            pad_x, pad_y = centre(buffer_pads["ib"])
+            top.wire("met4", far_x, channel_y, far_x, pad_y, net)
+            top.via(far_x, pad_y, "met3", "met4", net)
+            top.wire("met3", far_x, pad_y, pad_x, pad_y, net)
+        else:
+            instance, port = port_of[net]
+            far_x, y, layer = landing(top, instance, port, None, "bottom")
+            top.via(far_x, y, layer, "met4", net)
+            top.wire("met4", far_x, y, far_x, channel_y, net)
+        top.via(far_x, channel_y, "met3", "met4", net)
+        top.wire("met3", min(bank_x, far_x), channel_y, max(bank_x, far_x), channel_y, net)
+
+    # PORTS
+    outlines = [top.outline(i) for i in top.leaves]
+    left = min(o[0] for o in outlines) - EDGE
+    right = max(o[2] for o in outlines) + EDGE
+
+    x, y, layer = landing(top, "xa1", "inp", left)
+    top.via(x, y, layer, "met4", "vin")
+    top.wire("met4", left, y, x, y, "vin")
+    top.label("vin", "met4", left + 0.5, y)
+
+    x, y = centre(bank_pads["iref"])
+    top.wire("met3", left, y, bank_pads["iref"][0] + 0.5, y, "iref")
+    top.label("iref", "met3", left + 0.5, y)
+
+    # out down from the buffer's lower edge, then across to the right edge on met3
+    x, y = centre(buffer_pads["out"])
+    y = buffer_pads["out"][1] + 0.5
+    low = buf_bottom - 2.0
+    top.via(x, y, "met3", "met4", "out")
+    top.wire("met4", x, y, x, low, "out")
+    top.via(x, low, "met3", "met4", "out")
+    top.wire("met3", x, low, right, low, "out")
+    top.label("out", "met3", right - 0.5, low)
+
+    # SUPPLIES
+    half = STRAP / 2
+    vdd_x, vss_x = left + STRAP, right - STRAP
+    bottom = min(o[1] for o in outlines) - EDGE
+
+    # vdd: trunk on the left, a strap along the amplifiers' tops and down to the buffer's pad,
+    # one more into the bank
+    vdd_y = row_top - 1.2
+    for instance in ("xa1", "xa3", "xa2"):
+        leaf, ox, _ = top.leaves[instance]
+        for x in LAYOUTS[leaf.name].spines["vdd"][0]:
+            top.via(ox + x, vdd_y, "met3", "met5", "vdd")
+    x, y = centre(buffer_pads["vdd"])
+    top.via(x, y, "met3", "met5", "vdd")
+    top.wire("met5", x, y, x, vdd_y, "vdd", STRAP)
+    top.wire("met5", vdd_x, vdd_y, x, vdd_y, "vdd", STRAP)
+    x, y = centre(bank_pads["vdd"])
+    top.via(x, y, "met3", "met5", "vdd")
+    top.wire("met5", vdd_x, y, x, y, "vdd", STRAP)
+    top.wire("met5", vdd_x, bottom, vdd_x, vdd_y, "vdd", STRAP)
+    top.label("vdd", "met5", vdd_x, bottom + half)
+
+    # vss: trunk on the right, straps to the pair's plate, the amplifiers' rings and the bank;
+    # the buffer's pad sits under the vdd strap, so it comes down the gap beside A2 on met4
+    plate = max((b for b in top.metal("met3") if b[3] > py), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+    cap_x = plate[2] - 0.6
+    cap_y = next(y for y in (plate[1] + 2.0 + 0.5 * i for i in range(400))
+                 if top.free("met4", (cap_x - 0.6, y - 0.6, cap_x + 0.6, y + 0.6), 0.5))
+    top.via(cap_x, cap_y, "met3", "met5", "vss")
+    top.wire("met5", cap_x, cap_y, vss_x, cap_y, "vss", STRAP)
+    rings = []
+    for instance in ("xa1", "xa3", "xa2"):
+        _, ox, _ = top.leaves[instance]
+        x, y = ring_landing(top, instance, ox - 8.0)
+        top.via(x, y, "met1", "met5", "vss")
+        rings.append((x, y))
+    strap_y = channel_b[0] + 2.0 + half
+    for x, y in rings:
+        top.wire("met5", x, y, x, strap_y, "vss", STRAP)
+    top.wire("met5", min(x for x, _ in rings), strap_y, vss_x, strap_y, "vss", STRAP)
+    x, y = centre(bank_pads["vss"])
+    top.via(x, y, "met3", "met5", "vss")
+    top.wire("met5", x, y, vss_x, y, "vss", STRAP)
+    x, y = centre(buffer_pads["vss"])
+    gap_x = buf_left - 3.0
+    top.wire("met3", gap_x, y, x, y, "vss")
+    top.via(gap_x, y, "met3", "met4", "vss")
+    top.wire("met4", gap_x, y, gap_x, strap_y, "vss")
+    top.via(gap_x, strap_y, "met4", "met5", "vss")
+    top.wire("met5", vss_x, bottom, vss_x, cap_y, "vss", STRAP)
+    top.label("vss", "met5", vss_x, bottom + half)
+
+    top.check()
+
+    # origin at the lower left corner, for the LEF abstract
+    (x0, y0), _ = top.cell.bounding_box()
+    x0, y0 = snap(x0), snap(y0)
+    for item in top.cell.references + top.cell.labels:
+        item.origin = (snap(item.origin[0] - x0), snap(item.origin[1] - y0))
+    for polygon in top.cell.polygons:
+        polygon.translate(-x0, -y0)
+    top.shapes = [(layer, (a - x0, b - y0, c - x0, d - y0), net) for layer, (a, b, c, d), net in top.shapes]
+    write_lef(top, PINS)
+    return top.cell
+
+
+PINS = {  # port: (direction, use, layer of its pin)
+    "vin": ("INPUT", "SIGNAL", "met4"), "out": ("OUTPUT", "SIGNAL", "met3"),
+    "iref": ("INPUT", "SIGNAL", "met3"), "vdd": ("INOUT", "POWER", "met5"),
+    "vss": ("INOUT", "GROUND", "met5"),
+}
+LEF = OUTPUT.parent / "lef"
+OBSTRUCTED = ["li1", "met1", "met2", "met3", "met4", "met5"]
+
+
+def write_lef(top, pins):
+    """The macro's abstract: each port's wire on its metal as the pin, every metal layer obstructed."""
+    cell = top.cell
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
+             f"MACRO {cell.name}", "  CLASS BLOCK ;", f"  FOREIGN {cell.name} 0 0 ;", "  ORIGIN 0 0 ;",
+             f"  SIZE {x1:.3f} BY {y1:.3f} ;"]
+    for port, (direction, use, layer) in pins.items():
+        rects = [box for shape_layer, box, net in top.shapes if net == port and shape_layer == layer]
+        if not rects:
+            raise ValueError(f"{cell.name}: port {port} has no wire on {layer}")
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT",
+                  f"      LAYER {layer} ;"]
+        lines += [f"        RECT {a:.3f} {b:.3f} {c:.3f} {d:.3f} ;" for a, b, c, d in rects]
+        lines += ["    END", f"  END {port}"]
+    lines += ["  OBS"]
+    for layer in OBSTRUCTED:
+        lines += [f"    LAYER {layer} ;", f"      RECT 0.000 0.000 {x1:.3f} {y1:.3f} ;"]
+    lines += ["  END", f"END {cell.name}", "", "END LIBRARY"]
+    LEF.mkdir(parents=True, exist_ok=True)
+    (LEF / f"{cell.name}.lef").write_text("\n".join(lines) + "\n")
+
+
+def draw_buf():
+    import buf
+    return buf.draw_buf()
+
+
+def draw_bias():
+    import bias
+    return bias.draw_bias()
+
+
 CELLS = {
     "nerlock_ota_fwd": lambda: ota("nerlock_ota_fwd", OTA_FWD),
     "nerlock_ota_fb": lambda: ota("nerlock_ota_fb", OTA_FB),
     "nerlock_cpair": draw_cpair,
+    "nerlock_buf": draw_buf,
+    "nerlock_bias": draw_bias,
+    "nerlock": draw_nerlock,
 }
 
 
@@ -502,7 +929,8 @@ def main(names):
     OUTPUT.mkdir(parents=True, exist_ok=True)
     for name in names or CELLS:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(CELLS[name]())
+        cell = CELLS[name]()
+        library.add(cell, *cell.dependencies(True))
         library.write_gds(OUTPUT / f"{name}.gds")
 
 

@@ -28,6 +28,8 @@ import numpy as np
 
 from nerlock.measure import MeasureError, _column, measure_ac, read_wrdata
 
+ESTIMATES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches", "estimates.sp")
+
 VCM = 1.0
 AMPLITUDES_MVPP = (100.0,)
 AMPLIFIERS = ("a1", "a2", "a3")
@@ -215,12 +217,15 @@ def section_deck(header, netlist, root):
     include = ".include cells/nerlock.spice"
     if include not in body or ".control" not in body or ".endc" not in body:
         raise BudgetError("budget: benches/ac.sp no longer has its include, .control and .endc lines")
+    if not re.search(r"^\.subckt\s+nerlock\s", open(netlist).read(), re.I | re.M):
+        raise BudgetError(f"budget: {netlist} has no nerlock macro")
     lines = ["Nerlock budget: the section's AC, its node phasors at f0 and the transimpedances to out",
-             f".include {header}", f".include {netlist}",
-             f".include {os.path.join(root, 'cells', 'nerlock.spice')}"]
+             f".include {header}", f".include {netlist}"]
     for line in body[1:]:
         if line.strip() == include:
             continue
+        if line.startswith(".include "):
+            line = f".include {os.path.join(root, line.split(None, 1)[1].strip())}"
         if line.strip() == ".control":
             lines += ["* currents into vin, v2 and v3 for the transimpedances"]
             lines += [f"i{node} 0 {PROBES[node]} dc 0 ac 0" for node in NODES[:3]] + [""]
@@ -280,6 +285,7 @@ def blocks_deck(header, netlist, f0, unit, amplitudes_mvpp, as_section=False):
         lines += ["", "* one bank and reference for the three and the buffer"] + _bank()
         lines += ["", "* buffer driven with v3 into the 2 pF load", f"vbq bq 0 dc {VCM}",
                   f"vbs bi bq dc 0 sin(0 0 {f0:.9g} 0 0 0)", "xbuf bi bo ib bx bx vdd 0 nerlock_buf",
+                  f".include {ESTIMATES}", "cpw bo vdd {cpw}",
                   "xcl bo 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4"]
     for k in AMPLIFIERS:
         cell, used = CELL[k]

@@ -468,6 +468,7 @@ def blocks_deck(header, netlist):
         "vc1 c1 cm dc 0 ac 0", "vc2 c2 cm dc 0 ac 0", "xc c1 c2 0 nerlock_cpair",
         "* buffer into the 2 pF load",
         "vbi bi cm dc 0 ac 0", "xbuf bi bo ib bx bx vdd 0 nerlock_buf",
+        f".include {budget.ESTIMATES}", "cpw bo vdd {cpw}",
         "xcl bo 0 sky130_fd_pr__cap_mim_m3_1 W=31.4 L=31.4",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
     ]
@@ -630,15 +631,59 @@ def drive_decks(workdir, header, netlist, root):
     ngspice(workdir, "model_drive", text)
 
 
-WIRE = re.compile(r"^\s*cw_(v2|v3)\s+\S+\s+\S+\s+([0-9.]+)f\s*$", re.I | re.M)
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*?)\s*$(.*?)^\.ends\b", re.I | re.M | re.S)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
 
 
-def section_wire_loads(text):
-    """The section's estimated wire loads on v2 and v3 (F), from cells/nerlock.spice."""
-    loads = {m.group(1).lower(): float(m.group(2)) * 1e-15 for m in WIRE.finditer(text)}
-    if set(loads) != {"v2", "v3"}:
-        raise ModelError("model: the section's wire loads on v2 and v3 are not both found")
-    return loads["v2"], loads["v3"]
+def _subckts(text):
+    """Subcircuits of a netlist: name -> (ports, body lines)."""
+    return {m.group(1).lower(): (m.group(2).lower().split(), m.group(3).splitlines())
+            for m in SUBCKT.finditer(text)}
+
+
+def _capacitance(lines, node):
+    """Every capacitor on a node of one subcircuit body (F)."""
+    total = 0.0
+    for line in lines:
+        fields = line.lower().split()
+        if len(fields) < 4 or not fields[0].startswith("c") or node not in fields[1:3]:
+            continue
+        if fields[1] == fields[2]:
+            continue
+        m = re.fullmatch(r"([0-9.eE+-]+)([fpnua]?)", fields[3])
+        if not m:
+            raise ModelError(f"model: unreadable capacitor line: {line.strip()}")
+        total += float(m.group(1)) * SCALE.get(m.group(2), 1.0)
+    return total
+
+
+def section_wire_loads(netlist, schematic):
+    """The top level's own capacitance on v2 and v3 (F): every capacitor on the net in the
+    macro's extraction, less what the leaves' own extractions put on their ports there."""
+    cells = _subckts(netlist)
+    if "nerlock" not in cells:
+        raise ModelError("model: the netlist has no extracted nerlock macro")
+    section = _subckts(schematic).get("nerlock")
+    if section is None:
+        raise ModelError("model: the section's schematic has no .subckt nerlock")
+    loads = []
+    for net in ("v2", "v3"):
+        total = _capacitance(cells["nerlock"][1], net)
+        if total <= 0:
+            raise ModelError(f"model: the macro's extraction has no capacitance on {net}")
+        leaves = 0.0
+        for line in section[1]:
+            fields = line.lower().split("$")[0].split()
+            if not fields or not fields[0].startswith("x") or net not in fields[1:-1]:
+                continue
+            if fields[-1] not in cells:
+                raise ModelError(f"model: no extracted {fields[-1]} in the netlist")
+            ports, body = cells[fields[-1]]
+            for port, node in zip(ports, fields[1:-1]):
+                if node == net:
+                    leaves += _capacitance(body, port)
+        loads.append(total - leaves)
+    return tuple(loads)
 
 
 def ngspice(workdir, name, text):
@@ -666,7 +711,8 @@ def main():
         return 2
     root = os.getcwd()
     try:
-        wires = section_wire_loads(open(os.path.join(root, "cells", "nerlock.spice")).read())
+        wires = section_wire_loads(open(netlist).read(),
+                                   open(os.path.join(root, "cells", "nerlock.spice")).read())
         log = ngspice(workdir, "model_blocks", blocks_deck(header, netlist))
         drive_decks(workdir, header, netlist, root)
         b = read_blocks(workdir, log, *wires, temp_c=float(temp))

@@ -407,7 +407,8 @@ def model_record(runs, out_root, corner, root="."):
     if not m:
         raise RecordError(f"{folder}/header.spice: no .temp line")
     try:
-        wires = model.section_wire_loads(_read_text(os.path.join(root, "cells", "nerlock.spice")))
+        wires = model.section_wire_loads(_read_text(os.path.join(folder, "cells.spice")),
+                                         _read_text(os.path.join(root, "cells", "nerlock.spice")))
         blocks = model.read_blocks(folder, _read_text(os.path.join(folder, "model_blocks.log")),
                                    *wires, temp_c=float(m.group(1)))
         f0 = model.small_signal(blocks)["f0_khz"] * 1e3
@@ -606,7 +607,7 @@ def main(argv=None):
                    help="corners of the THD sweep, separated by spaces")
     p.add_argument("--model-corners", default=" ".join(CORNERS),
                    help="corners of the model runs, separated by spaces (none leaves them out)")
-    p.add_argument("--root", default=".", help="the project, for the section's wire loads")
+    p.add_argument("--root", default=".", help="the project, for the section's netlist")
     p.add_argument("--out", default="doc/record.md")
     p.add_argument("--iref-next", action="store_true",
                    help="print the next tolerance of iref to run (percent, then the low end's "

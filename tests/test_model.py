@@ -267,10 +267,39 @@ def test_missing_block_record_fails(tmp_path):
         M.read_blocks(str(tmp_path), block_log())
 
 
-def test_wire_loads_must_both_be_found():
-    assert M.section_wire_loads("Cw_v2 v2 vss 20f\nCw_v3 v3 vss 25f\n") == pytest.approx((20e-15, 25e-15))
-    with pytest.raises(M.ModelError):
-        M.section_wire_loads("Cw_v2 v2 vss 20f\n")
+MACRO = """.subckt nerlock vin out iref vdd vss
+Cw0 v2 vss 3e-14
+Cw1 v2 v3 2f
+Cw2 v3 vss 2.5e-14
+.ends nerlock
+.subckt nerlock_cpair c1 c2 vss
+Cw0 c1 vss 1e-14
+Cw1 c2 vss 5f
+.ends nerlock_cpair
+.subckt amp inp inn out
+Cw0 inp out 1f
+.ends amp
+"""
+SECTION = """.subckt nerlock vin out iref vdd vss
+xa1 vin v2 v2 amp  $ follower
+xc v2 v3 vss nerlock_cpair
+.ends nerlock
+"""
+
+
+def test_wire_loads_are_the_macro_less_its_leaves():
+    # v2: 30 + 2 on the macro, 1 (A's out) + 10 (c1) in the leaves; v3: 2 + 25, less 5 (c2)
+    assert M.section_wire_loads(MACRO, SECTION) == pytest.approx((21e-15, 22e-15))
+
+
+def test_wire_loads_need_the_extracted_macro():
+    leaves_only = MACRO[MACRO.index(".subckt nerlock_cpair"):]
+    with pytest.raises(M.ModelError, match="no extracted nerlock macro"):
+        M.section_wire_loads(leaves_only, SECTION)
+    with pytest.raises(M.ModelError, match="no extracted amp"):
+        M.section_wire_loads(MACRO.replace("subckt amp", "subckt other"), SECTION)
+    with pytest.raises(M.ModelError, match="unreadable capacitor"):
+        M.section_wire_loads(MACRO.replace("2.5e-14", "lots"), SECTION)
 
 
 def test_command_without_signoff_fails(monkeypatch):

@@ -135,12 +135,31 @@ def write_ac_run(runs, sims, corner):
     write_wrdata(folder / "ac" / corner / "ac.txt", ["frequency", "h", "h"], [f, h.real, h.imag])
 
 
+# the macro's extraction: 20 fF of top-level wiring on v2 and on v3, leaves with no capacitors
+EXTRACTED = """.subckt nerlock vin out iref vdd vss
+Cw0 v2 vss 2e-14
+Cw1 v3 vss 2e-14
+.ends nerlock
+.subckt nerlock_ota_fwd inp inn out ta tb ir vdd vss
+.ends nerlock_ota_fwd
+.subckt nerlock_ota_fb inp inn out ta tb ir vdd vss
+.ends nerlock_ota_fb
+.subckt nerlock_cpair c1 c2 vss
+.ends nerlock_cpair
+.subckt nerlock_bias iref t1a t1b t2a t2b t3a t3b r1 r2 r3 ib vdd vss
+.ends nerlock_bias
+.subckt nerlock_buf in out ib x g vdd vss
+.ends nerlock_buf
+"""
+
+
 def write_model_run(runs, sims, corner):
     """A model bench run on an ideal section: G 0.53 uS, G3 = 1.75 G, tanh curves, 8 pF."""
     write_run(runs, f"model_{corner}")
     folder = sims / f"model_{corner}" / "spec" / "model" / corner
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text("* synthetic\n.temp 27\n")
+    (folder / "cells.spice").write_text(EXTRACTED)
     g = {"a1": 5.3e-7, "a2": 5.3e-7, "a3": 9.275e-7}
     vl = {"a1": 0.29, "a2": 0.29, "a3": 0.126}
     lines = []

@@ -38,10 +38,31 @@ G1 = G2 = G and C1 = C2 = C, f0 = G/(2 pi C) and Q = 1/(2 (1 - alpha)).
 | pin | direction | type | range | notes |
 |---|---|---|---|---|
 | vin | input | analog voltage | 1.0 V DC (VCM), full supply as a transient | driven through the 50 kOhm source; common mode 0.9-1.1 V keeps every G within 0.8 % |
-| out | output | analog voltage | DC 0.377 V at tt (0.345 slow_cold, 0.414 fast_hot, ac bench operating point), 293-377 mVpp at -40 dB THD (long record) | flipped voltage follower one V_GS below v3, gain 0.996, for a 2 pF sampling load |
+| out | output | analog voltage | DC 0.377 V at tt (0.344 slow_cold, 0.414 fast_hot, ac bench operating point), 293-377 mVpp at -40 dB THD (long record) | flipped voltage follower one V_GS below v3, gain 0.996, for a 2 pF sampling load |
 | iref | input | bias current | 100 nA at 27 C, PTAT | flows into the bank's diode; sets every G, f0 and the supply current |
 | vdd | supply | power | 1.62-1.98 V | |
 | vss | ground | power | 0 V | also the capacitors' bottom plate |
+
+## The macro
+
+Nerlock is delivered as one hard macro, nerlock, 217.925 x 365.610 um (79676 um2), drawn by
+layout/core.py with its LEF abstract (CLASS BLOCK, pins on their metal, li1 and met1-met5
+obstructed over the whole outline). The supplies are met5 trunks along the left and right
+edges, and nothing inside the macro uses met5 but the supply straps.
+
+| pin | metal | where (um, from the lower left corner) |
+|---|---|---|
+| vin | met4 | left edge, y = 187.6 |
+| iref | met3 | left edge, y = 57.5 |
+| out | met3 | right edge, y = 142.0 |
+| vdd | met5 | trunk x = 1.2-3.2, full height |
+| vss | met5 | trunk x = 214.7-216.7, full height |
+
+![The macro](doc/nerlock.png)
+
+The capacitor pair sits at the top, A1, A3 and A2 in one row under it, the bias bank at the
+bottom and the buffer, turned on its side, right of A2. The buffer's follower sits in an
+isolated p-well over a deep n-well tied to vdd.
 
 ## Operating conditions
 
@@ -59,44 +80,44 @@ G1 = G2 = G and C1 = C2 = C, f0 = G/(2 pi C) and Q = 1/(2 (1 - alpha)).
 ## Results
 
 Every row at each corner, from the sign-off run of CI (`.ci/run`, which calls `make test`,
-on a clean clone of commit 202d0a4, 2026-12-25). A1/A2, A3 and the capacitor pair are
-simulated from their Magic extractions (capacitance only), and the bias bank, the buffer and
-the top-level wiring from their netlists with estimated wire loads. Mismatch rows take 30
+on a clean clone of commit COMMIT, 2026-12-25). Every bench simulates the Magic extraction
+(capacitance only) of the whole macro, top-level wiring included. Mismatch rows take 30
 fixed-seed samples.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f0 (kHz) | 8-12 | 9.824 | 8.538 | 11.207 |
-| Q | 2.8-6.5 | 3.817 | 3.848 | 3.788 |
-| Q, 30 mismatch samples | 2.8-6.5 | 3.167-4.274 | 3.144-4.375 | 3.198-4.180 |
-| f0, 30 mismatch samples (kHz) | 8-12 | 9.715-10.009 | 8.433-8.710 | 11.095-11.401 |
-| ringing after a full-supply step (mV) | <= 5 | 0.113 | 0.325 | 0.035 |
-| ringing, 30 mismatch samples (mV) | <= 5 | <= 0.256 | <= 0.763 | <= 0.081 |
-| output noise, 100 Hz-100 kHz (uVrms) | <= 350 | 221.8 | 200.4 | 255.8 |
-| THD at f0, 100 mVpp out (dB) | <= -40 | -67.1 | -61.3 | -60.5 |
-| THD, 30 mismatch samples (dB) | <= -40 | | | -66.7 to -58.3 |
-| gain at f0 at 100 mVpp over the small-signal gain (dB) | within 1 | -0.56 | -0.64 | -0.45 |
-| the same, 30 mismatch samples (dB) | within 1 | | | -0.52 to -0.33 |
+| f0 (kHz) | 8-12 | 9.807 | 8.525 | 11.186 |
+| Q | 2.8-6.5 | 3.792 | 3.826 | 3.759 |
+| Q, 30 mismatch samples | 2.8-6.5 | 3.308-4.241 | 3.290-4.318 | 3.327-4.155 |
+| f0, 30 mismatch samples (kHz) | 8-12 | 9.654-9.990 | 8.381-8.697 | 11.027-11.378 |
+| ringing after a full-supply step (mV) | <= 5 | 0.108 | 0.317 | 0.033 |
+| ringing, 30 mismatch samples (mV) | <= 5 | <= 0.249 | <= 0.755 | <= 0.080 |
+| output noise, 100 Hz-100 kHz (uVrms) | <= 350 | 220.4 | 199.2 | 254.1 |
+| THD at f0, 100 mVpp out (dB) | <= -40 | -65.5 | -62.3 | -59.5 |
+| THD, 30 mismatch samples (dB) | <= -40 | | | -63.4 to -56.2 |
+| gain at f0 at 100 mVpp over the small-signal gain (dB) | within 1 | -0.55 | -0.64 | -0.45 |
+| the same, 30 mismatch samples (dB) | within 1 | | | -0.49 to -0.35 |
 | supply current (uA) | <= 6 at tt | 1.798 | | |
-| gain at 10 kHz over 1 kHz (transient) | 2.8-6.5 at tt | 3.646 | | |
-| 10 kHz over 100 kHz (dB, transient) | >= 40 | 49.8 | 47.1 | 46.3 |
+| gain at 10 kHz over 1 kHz (transient) | 2.8-6.5 at tt | 3.612 | | |
+| 10 kHz over 100 kHz (dB, transient) | >= 40 | 49.6 | 47.0 | 46.2 |
 | phase margin of A1 and A2 (deg) | >= 60 | 90.5 | 90.6 | 90.5 |
-| phase margin of the buffer (deg) | >= 60 | 71.2 | 71.3 | 71.4 |
-| model's Q against the section's (%) | <= 15 | 2.39 | 2.50 | 2.28 |
-| THD, stretch (dB) | <= -50 | -67.1 | -61.3 | -60.5 |
-| dynamic range from the model, stretch (dB) | >= 50 | 54.4 | 53.1 | 53.7 |
+| phase margin of the buffer (deg) | >= 60 | 72.4 | 72.4 | 72.6 |
+| model's Q against the section's (%) | <= 15 | 2.98 | 3.01 | 2.97 |
+| THD, stretch (dB) | <= -50 | -65.5 | -62.3 | -59.5 |
+| dynamic range from the model, stretch (dB) | >= 50 | 54.3 | 53.1 | 53.5 |
 
 Mismatch statistics (30 samples, same run):
 
 | corner | Q mean | sigma(Q) | sigma(1 - alpha) | f0 mean (kHz) | sigma(f0)/f0 |
 |---|---|---|---|---|---|
-| tt | 3.820 | 0.254 | 0.0087 | 9.829 | 0.75 % |
-| slow_cold | 3.854 | 0.280 | 0.0094 | 8.541 | 0.80 % |
-| fast_hot | 3.787 | 0.225 | 0.0078 | 11.213 | 0.70 % |
+| tt | 3.785 | 0.242 | 0.0087 | 9.829 | 0.74 % |
+| slow_cold | 3.820 | 0.266 | 0.0094 | 8.544 | 0.80 % |
+| fast_hot | 3.750 | 0.216 | 0.0079 | 11.209 | 0.68 % |
 
 Over 300 fixed-seed samples at each corner (`make record` on commit 195ea5e, 2026-12-25,
-runs listed in the Nerlock long record, `doc/record.md`) no sample leaves Q 2.8-6.5 or f0
-8-12 kHz:
+runs listed in the Nerlock long record, `doc/record.md`, before the bank, the buffer and the
+top level were drawn; the top level moves f0 by -0.4 % and Q by about -1 %, design note D25)
+no sample leaves Q 2.8-6.5 or f0 8-12 kHz:
 
 | corner | Q min-max | Q mean | sigma(Q) | sigma(1 - alpha) | f0 min-max (kHz) | f0 mean (kHz) | f0 sigma (kHz) |
 |---|---|---|---|---|---|---|---|
@@ -112,23 +133,26 @@ It writes the section's node equations, and its distortion and gain compression 
 the amplifiers, the buffer and the input pins driven with the section's own phasors at f0
 (design note D21 and section Model). For large signals it applies the slew-limited decay law
 4a^2 - 2a - 1 and also integrates its own node equations over the step bench's stimulus
-(nerlock/largesignal.py). It gives Q within 2.5 % of the transistor section and the noise
-within 1 % at every corner, and its THD is within 0.8 dB of the transistor sweep at 50-200 mVpp
+(nerlock/largesignal.py). It gives Q within 3.1 % of the transistor section and the noise
+within 1.1 % at every corner, and its THD is within 0.8 dB of the transistor sweep at 50-200 mVpp
 (Nerlock long record). At a = 0.50 the decay law reads -1.0 and the time-domain run decays,
 and so does a plain section built inside the model from A1's curve (alpha = a = 0.875),
 where the decay law alone would say it locks.
 
 | model figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Q (transistor section) | 3.909 (3.817) | 3.944 (3.848) | 3.874 (3.788) |
-| f0 (kHz) | 9.834 | 8.548 | 11.217 |
+| Q (transistor section) | 3.905 (3.792) | 3.941 (3.826) | 3.870 (3.759) |
+| f0 (kHz) | 9.833 | 8.547 | 11.216 |
 | alpha, a | 0.895, 0.500 | 0.897, 0.501 | 0.896, 0.500 |
-| noise (uVrms) | 222.3 | 200.2 | 257.3 |
-| THD at 100 mVpp (dB) | -66.4 | -61.4 | -60.0 |
-| gain compression at 100 mVpp (dB) | -0.59 | -0.68 | -0.49 |
-| largest output at -40 dB THD (mVpp) | 329 | 256 | 353 |
-| dynamic range (dB) | 54.4 | 53.1 | 53.7 |
-| step ringing, section as built / plain section (mV) | 0.09 / 1.65 | 0.24 / 1.09 | 0.03 / 0.42 |
+| noise (uVrms) | 221.8 | 199.8 | 256.7 |
+| THD at 100 mVpp (dB) | -65.5 | -61.8 | -59.7 |
+| gain compression at 100 mVpp (dB) | -0.59 | -0.68 | -0.48 |
+| largest output at -40 dB THD (mVpp) | 324 | 255 | 345 |
+| dynamic range (dB) | 54.3 | 53.1 | 53.5 |
+| step ringing, section as built / plain section (mV) | 0.08 / 1.55 | 0.23 / 1.05 | 0.03 / 0.39 |
+
+The model's figures come from the model bench of the same sign-off run, with the top level's
+own capacitance on v2 and v3 read from the macro's extraction.
 
 ## Curves
 
@@ -158,11 +182,15 @@ Output noise density at tt (noise bench). The amplifiers' noise currents reach t
 through the resonance, hence the peak at f0.
 
 ![A1/A2](doc/nerlock_ota_fwd.png) ![A3](doc/nerlock_ota_fb.png) ![C1, C2](doc/nerlock_cpair.png)
+![The bank](doc/nerlock_bias.png) ![The buffer](doc/nerlock_buf.png)
 
-Layout of the drawn cells (layout/core.py, `$PYTHON_EXE layout/png.py CELL`).
+Layout of the drawn leaves (layout/core.py, `$PYTHON_EXE layout/png.py CELL`); the macro is
+under The macro above.
 
-The curves come from `make sim`, `make record` and `make plots` on 2026-12-25 (commit 195ea5e and
-after, the same circuits), with A1/A2, A3 and the capacitor pair extracted.
+The AC, step and noise curves at tt come from `make sim` and `make plots` on the extracted
+macro (2026-12-25). The curves at three corners and against amplitude come from `make record`
+on commit 195ea5e, with A1/A2, A3 and the capacitor pair extracted and the bank, the buffer and
+the top level still netlists.
 
 ## Cells
 
@@ -171,9 +199,10 @@ after, the same circuits), with A1/A2, A3 and the capacitor pair extracted.
 | nerlock_ota_fwd | A1, A2: split-tail nfet pair with antiparallel moderate-inversion diffusors, pfet mirror load; G 0.53 uS, VL 302 mV | drawn, extracted | 5209 um2 |
 | nerlock_ota_fb | A3: the same circuit with lighter degeneration; G 0.94 uS, VL 169 mV | drawn, extracted | 6454 um2 |
 | nerlock_cpair | C1, C2: 6 + 6 MIM units of 25.7 um in common centroid with a dummy ring, 8.09 pF each | drawn, extracted | 23073 um2 |
-| nerlock_bias | cascode sink bank of 20 nA units | schematic, estimated wire loads | |
-| nerlock_buf | nfet flipped voltage follower, 1.1 uA | schematic, estimated wire loads | |
+| nerlock_bias | cascode sink bank of 20 nA units, drawn from the table that types it out | drawn, extracted | 8031 um2 |
+| nerlock_buf | nfet flipped voltage follower, 1.1 uA, follower in an isolated p-well | drawn, extracted | 2918 um2 |
+| nerlock | the section: the five leaves placed and wired, with its LEF abstract | drawn, extracted | 79676 um2 |
 
-Not built yet: the buffer's follower needs its body on its source, so its layout needs an
-isolated p-well in a deep n-well. Open items, the two planted faults that the rows cannot
-catch on these amplifiers among them, are listed in signoff/pending.
+Every cell is drawn and extracted. Open items, the two planted faults that the rows cannot
+catch on these amplifiers and the specification's later work (the fourth-order channel), are
+listed in signoff/pending.

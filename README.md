@@ -27,76 +27,94 @@ of like devices, so f0 moves mainly with the MIM capacitors and Q barely moves.
 | nerlock_ota_fwd | A1, A2: split-tail nfet pair, two antiparallel moderate-inversion diffusors between the sources, each gated by its own diode replica; pfet mirror load. G 0.527 uS, VL 302 mV, 159 nA peak | drawn, extracted (5209 um2) |
 | nerlock_ota_fb | A3: the same circuit, lighter degeneration. G 0.943 uS, VL 169 mV, 159 nA peak | drawn, extracted (6454 um2) |
 | nerlock_cpair | C1, C2: 6 + 6 cap_mim_m3_1 units of 25.7 um in common centroid with a dummy ring, 8.09 pF each with wiring | drawn, extracted (23073 um2) |
-| nerlock_bias | wide-swing cascode sink bank of 20 nA units from the 100 nA bench current, typed out by nerlock/bank.py | schematic, estimated wire loads |
-| nerlock_buf | nfet flipped voltage follower into 2 pF, 1.1 uA | schematic, estimated wire loads |
-| nerlock | the section (ports vin out iref vdd vss), cells/nerlock.spice | top level, estimated wire loads |
+| nerlock_bias | wide-swing cascode sink bank of 20 nA units from the 100 nA bench current, typed out and drawn from one table of unit counts (nerlock/bank.py) | drawn, extracted (8031 um2) |
+| nerlock_buf | nfet flipped voltage follower into 2 pF, 1.1 uA, its follower in an isolated p-well over a deep n-well | drawn, extracted (2918 um2) |
+| nerlock | the section (cells/nerlock.spice), a hard macro of the five leaves with its LEF abstract | drawn, extracted (217.925 x 365.610 um, 79676 um2) |
 
 Input common mode: **VCM = 1.0 V**. Over 0.9-1.1 V the `ota` bench holds A1/A2's G within
 0.77 % and A3's within 0.33 % of their values at 1.0 V at every corner, and the `buf` bench's
 gain stays above 0.994 (window where gain >= 0.9: 0.707-1.436 V at slow_cold, 0.629-1.285 V at
 fast_hot). These figures come from the run named under Results.
 
-![A1/A2](doc/nerlock_ota_fwd.png) ![A3](doc/nerlock_ota_fb.png) ![C1, C2](doc/nerlock_cpair.png)
+Every cell is drawn by layout/core.py and extracted, and every bench simulates the extraction
+of the whole macro, top-level wiring included (design note D25). The macro's pins lie on its
+edges, the supplies on met5 trunks. `make gds` writes its abstract to build/lef/nerlock.lef
+(CLASS BLOCK, pins on their metal, met1-met5 and li1 obstructed).
+
+| pin | metal | where (um, from the lower left corner) |
+|---|---|---|
+| vin | met4 | left edge, y = 187.6 |
+| iref | met3 | left edge, y = 57.5 |
+| out | met3 | right edge, y = 142.0 |
+| vdd | met5 | trunk at the left edge, x = 1.2-3.2, full height |
+| vss | met5 | trunk at the right edge, x = 214.7-216.7, full height |
+
+![The macro](doc/nerlock.png) ![A1/A2](doc/nerlock_ota_fwd.png) ![A3](doc/nerlock_ota_fb.png)
+![C1, C2](doc/nerlock_cpair.png) ![The bank](doc/nerlock_bias.png) ![The buffer](doc/nerlock_buf.png)
 
 (`$PYTHON_EXE layout/png.py CELL`, from `make gds`.)
 
 ## Results
 
-From CI's `.ci/run` (which calls `make test`) on a clean clone of commit 202d0a4, 2026-12-25.
-`signoff run signoff/nerlock.toml` simulates A1/A2, A3 and the capacitor pair from their
-Magic extractions (capacitance only), and the bias bank, the buffer and the top level from
-their netlists with estimated wire loads. Every binding, stretch and project row was met, and
-the run ended in SIGNOFF OPEN with only the two listed faults below open. The three drawn
-cells each end in SIGNOFF PASS in their own configuration (Magic and KLayout DRC clean, LVS match,
-G or C within its band at three corners). Mismatch rows take 30 fixed-seed samples.
+From CI's `.ci/run` (which calls `make test`) on a clean clone of commit COMMIT, 2026-12-25.
+`signoff run signoff/nerlock.toml` simulates every bench on the Magic extraction (capacitance
+only) of the whole macro, top-level wiring included, and the block benches on each leaf's own
+extraction. Every binding, stretch and project row was met, and the run ended in SIGNOFF OPEN
+with only the two listed faults below open. The five drawn leaves and the macro each end in
+SIGNOFF PASS in their own configuration (Magic and KLayout DRC clean, LVS match, and G, C, the
+buffer's gain, the bank's compliance or the macro's Q within its band at three corners; the
+macro's LEF abstract checked). Mismatch rows take 30 fixed-seed samples.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f0 (ac.f0_khz) | 8-12 kHz | 9.824 | 8.538 | 11.207 |
-| q (ac.q) | 2.8-6.5 | 3.817 | 3.848 | 3.788 |
-| q_mismatch, q_mismatch_corners (30 samples) | 2.8-6.5 | 3.167-4.274 | 3.144-4.375 | 3.198-4.180 |
-| f0_mismatch (30 samples, project row) | 8-12 kHz | 9.715-10.009 | 8.433-8.710 | 11.095-11.401 |
-| ringing (step.ring_mv) | <= 5 mV | 0.113 | 0.325 | 0.035 |
-| ringing_mismatch, ringing_mismatch_corners (30 samples) | <= 5 mV | <= 0.256 | <= 0.763 | <= 0.081 |
-| noise (noise.vn_uv) | <= 350 uV | 221.8 | 200.4 | 255.8 |
-| thd (thd.thd_db) | <= -40 dB | -67.1 | -61.3 | -60.5 |
-| thd_mismatch_fast_hot (30 samples, project row) | <= -40 dB | | | -66.7 to -58.3 |
-| compression (thd.compress_db, project row) | within 1 dB | -0.56 | -0.64 | -0.45 |
-| compression_mismatch_fast_hot (30 samples, project row) | within 1 dB | | | -0.52 to -0.33 |
+| f0 (ac.f0_khz) | 8-12 kHz | 9.807 | 8.525 | 11.186 |
+| q (ac.q) | 2.8-6.5 | 3.792 | 3.826 | 3.759 |
+| q_mismatch, q_mismatch_corners (30 samples) | 2.8-6.5 | 3.308-4.241 | 3.290-4.318 | 3.327-4.155 |
+| f0_mismatch (30 samples, project row) | 8-12 kHz | 9.654-9.990 | 8.381-8.697 | 11.027-11.378 |
+| ringing (step.ring_mv) | <= 5 mV | 0.108 | 0.317 | 0.033 |
+| ringing_mismatch, ringing_mismatch_corners (30 samples) | <= 5 mV | <= 0.249 | <= 0.755 | <= 0.080 |
+| noise (noise.vn_uv) | <= 350 uV | 220.4 | 199.2 | 254.1 |
+| thd (thd.thd_db) | <= -40 dB | -65.5 | -62.3 | -59.5 |
+| thd_mismatch_fast_hot (30 samples, project row) | <= -40 dB | | | -63.4 to -56.2 |
+| compression (thd.compress_db, project row) | within 1 dB | -0.55 | -0.64 | -0.45 |
+| compression_mismatch_fast_hot (30 samples, project row) | within 1 dB | | | -0.49 to -0.35 |
 | supply_current (supply.idd_ua) | <= 6 uA at tt | 1.798 | | |
-| function_typical (tone.gain_10k) | 2.8-6.5 at tt | 3.646 | | |
-| function (tone.sel_db) | >= 40 dB | 49.8 | 47.1 | 46.3 |
+| function_typical (tone.gain_10k) | 2.8-6.5 at tt | 3.612 | | |
+| function (tone.sel_db) | >= 40 dB | 49.6 | 47.0 | 46.2 |
 | stability_forward (loops.pm_fwd_deg) | >= 60 deg | 90.5 | 90.6 | 90.5 |
-| stability_buffer (loops.pm_buf_deg) | >= 60 deg | 71.2 | 71.3 | 71.4 |
-| model_q (model.q_err_pct) | <= 15 % | 2.39 | 2.50 | 2.28 |
-| thd_stretch (stretch) | <= -50 dB | -67.1 | -61.3 | -60.5 |
-| dynamic_range (stretch, model) | >= 50 dB | 54.4 | 53.1 | 53.7 |
-| model_q_range (model.q, project row) | 2.8-6.5 | 3.909 | 3.944 | 3.874 |
+| stability_buffer (loops.pm_buf_deg) | >= 60 deg | 72.4 | 72.4 | 72.6 |
+| model_q (model.q_err_pct) | <= 15 % | 2.98 | 3.01 | 2.97 |
+| thd_stretch (stretch) | <= -50 dB | -65.5 | -62.3 | -59.5 |
+| dynamic_range (stretch, model) | >= 50 dB | 54.3 | 53.1 | 53.5 |
+| model_q_range (model.q, project row) | 2.8-6.5 | 3.905 | 3.941 | 3.870 |
 | slew_ratio (ota.a, project row) | <= 0.6 | 0.500 | 0.501 | 0.500 |
-| vcm_window_fwd, vcm_window_fb (project rows) | <= 2 % | 0.19, 0.08 | 0.47, 0.31 | 0.12, 0.12 |
+| vcm_window_fwd, vcm_window_fb (project rows) | <= 2 % | 0.19, 0.08 | 0.47, 0.31 | 0.13, 0.12 |
 | buffer_window (buf.gain_min, project row) | >= 0.9 | 0.9955 | 0.9958 | 0.9941 |
 | bank_compliance (bias.vmin_t1a_v, project row) | <= 0.3 V | 0.219 | 0.208 | 0.241 |
+| q_macro (signoff/nerlock_macro.toml) | 2.8-6.5 | 3.792 | 3.826 | 3.759 |
 
-Excess phase of A1/A2 at f0 (loops bench, same run): 0.29 / 0.32 / 0.17 deg. The amplifiers'
-diffusors moved into moderate inversion for this run (design note D22). The mismatch of G and
-1-alpha by device group is in D22 (`make attribution`), and the distortion budget by amplifier
-in D21 (`make budget`). At the crossings of the specification's ranges every block works and
-every binding, stretch and project row is met, THD with 30 samples at ff, 1.98 V, 0 C too
-(Nerlock crossings, `doc/crossings.md`).
+Excess phase of A1/A2 at f0 (loops bench, same run): 0.28 / 0.31 / 0.17 deg. The top level
+lowers f0 by 0.4 % and Q by about 1 % against the leaves alone (design note D25, review X5).
+The mismatch of G and 1-alpha by device group is in D22 (`make attribution`), and the
+distortion budget by amplifier in D21 (`make budget`). At the crossings of the
+specification's ranges every block works and every binding, stretch and project row is met,
+THD with 30 samples at ff, 1.98 V, 0 C too (Nerlock crossings, `doc/crossings.md`, run on
+commit 195ea5e before the bank, the buffer and the top level were drawn).
 
 Planted faults, each a patch in `tests/faults/` that signoff applies to a copy, run in the
-same sign-off. A3's tails typed as seven bank units (alpha 1.05) fail ringing, and a capacitor
-unit moved 0.3 um fails the pair's DRC. Two faults are no longer caught on these amplifiers
-and stay as listed misses in `signoff/pending`: the plain section (A3 at A1's degeneration,
-alpha = a = 0.87) settles after the full-supply steps, and one bank unit too many under one of
-A3's tail sides moves the model's Q to 6.2-6.3, inside the Q row (design notes D15, D22).
+same sign-off. A3's tails typed as seven bank units (alpha 1.05) fail ringing, a capacitor
+unit moved 0.3 um fails the pair's DRC, and the macro without its wire from A3's output to v2
+fails the macro's LVS. Two faults are no longer caught on these amplifiers and stay as listed
+misses in `signoff/pending`: the plain section (A3 at A1's degeneration, alpha = a = 0.87)
+settles after the full-supply steps, and one bank unit too many under one of A3's tail sides
+moves the model's Q to 6.2-6.3, inside the Q row (design notes D15, D22).
 
 ![AC response at tt](doc/ac_tt.png) ![Full-supply steps at tt](doc/step_tt.png)
 
-(`make plots`, from the ac and step benches at tt on the extracted core.)
+(`make sim` then `make plots`, from the ac and step benches at tt on the extracted macro.)
 
-What is not met or not built is in `signoff/pending`: the two faults above and the buffer's
-deep n-well. The model (nerlock/model.py, the `model` bench) and its comparison with the
+What is not met or not built is in `signoff/pending`: the two faults above and the
+specification's later work, the fourth-order channel. The model (nerlock/model.py, the `model` bench) and its comparison with the
 transistor benches are in the Nerlock design notes, section Model, and the datasheet is
 `DATASHEET.md`. How each review finding is
 covered is in the Nerlock design review record, and the design failures met on the way are in
@@ -113,7 +131,8 @@ the pending list.
                       # (make sim CORNER=slow_cold, make corners for the other corners)
     make test         # the tests: pytest, the drawn core, `signoff run` on each configuration
                       # in signoff/, the pending list
-    make gds          # layout/core.py draws A1/A2, A3 and the capacitor pair into build/gds
+    make gds          # layout/core.py draws every cell and the macro into build/gds, and the
+                      # macro's LEF abstract into build/lef
     make crossings    # outside CI: block benches, ac, step and thd at the crossings, and thd
                       # with 30 mismatch samples at ff, 1.98 V, 0 C
     make attribution  # outside CI: mismatch of G and 1-alpha by device group, three corners
@@ -132,7 +151,8 @@ script use it. `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 in
 
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
 tone, loops, the block benches ota, bias, buf, and the drawn cells' own benches ota_fwd,
-ota_fb, cap); `layout/` the gdstk script of the drawn core and the PNG generator; `nerlock/`
+ota_fb, cap); `layout/` the gdstk script of the macro and its leaves (core.py, with buf.py and bias.py for the
+buffer and the bank) and the PNG generator; `nerlock/`
 Python (measure.py, the benches' measurement code; model.py, the section's model and the
 `model` bench; largesignal.py, the model's time-domain step; budget.py, the distortion budget;
 gmid.py; bank.py, which types out the bias bank; attribute.py, the mismatch

@@ -69,8 +69,8 @@ against the pair's tanh compression (k and the replica ratio), which is not done
 ## D8. The buffer's follower lost 20% of its gain to body effect
 
 Cause: with M1's body on vss the FVF's gain is gm1/(gm1 + gmb1) ~ 0.8 (eta ~ 0.2), below the
-0.9 target. Fix: M1's body on its source (out): gain 0.996. Its layout needs an isolated
-p-well in a deep n-well (pending row buffer_deep_nwell).
+0.9 target. Fix: M1's body on its source (out): gain 0.996. Its layout puts M1 in an isolated
+p-well in a deep n-well (D23).
 
 ## D9. The buffer's window sat high and its margin was short
 
@@ -476,13 +476,189 @@ With a at 0.5 the decay law still gives -1.0 a half-cycle, and the step bench re
 so on this kit the linear-range ratio buys linearity and headroom for alpha rather than escape
 from a limit cycle.
 
+## D23. The buffer in its isolated p-well
+
+layout/buf.py draws nerlock_buf (75.09 x 38.86 um, 2918 um2). M1 (W=4 L=4) sits at the left in
+its own p-well: a hole in an nwell ring over a deep n-well, the hole 0.34 um beyond the N
+diffusion and 0.13 um beyond the P tap, the deep n-well the hole grown by 1.03 um and the ring
+the deep n-well grown by 0.4 um, with an N tap on vdd down its right side. The body tie is the
+row's own P tap strip, contacted to the source column (out). M2 sits above M1 on the
+substrate with its own vss tap. The pfet mirror is three rows under one nwell, six end dummies
+with every terminal on vdd, XMPB on its own diffusion in the middle. The deep n-well stands
+4.5 um from the mirror's nwell, Magic's nwell.7. Cc lies along the bottom as four
+cap_mim_m3_1 units of 15.65 um on one vss plate, which the kit's model gives as 2.0006 pF at
+tt against 2.0180 pF for the old single 31.6 um unit, beyond the PCell's 30 um (scratch
+ngspice runs of both units on the tt library).
+
+`signoff run signoff/nerlock_buf.toml` ends in SIGNOFF PASS, with the buffer_window row on the
+extraction at three corners.
+
+| figure (buf bench, extracted buffer) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| gain_min (row buffer_window, >= 0.9) | 0.9955 | 0.9958 | 0.9941 |
+| window where gain >= 0.9 (V) | 0.669-1.368 | 0.707-1.436 | 0.629-1.285 |
+| pm_deg | 72.3 | 72.9 | 71.7 |
+| idd_ua | 1.099 | 1.097 | 1.101 |
+
+Magic extracts the p-well only as a linear capacitor to vdd, 0.12 fF/um2 of the hole, 3.5 fF
+for the drawn 29.3 um2. The kit's pw2dn diode gives 13.2 fF for that hole at the 1.42 V of
+reverse bias at tt (vdd 1.8 V, out 0.379 V) and 19.0 fF at 0 V (scratch ngspice run of the
+diode model with the tt multipliers). We keep the difference, 9.6 fF from out to vdd, as one
+marked estimate in benches/estimates.sp, which every deck with a buffer includes. It is taken at tt
+and used at every corner. On the section's 2 pF output it is out of every figure's reach.
+
+We checked the isolation by hand, once, on a scratch copy of the project. With XM1's body on
+vss in the schematic, `signoff run signoff/nerlock_buf.toml --only lvs` failed with "in the
+layout, port out also has 1 nfet_01v8 body; in the layout, port vss lacks 1 nfet_01v8 body".
+With the deep n-well left out of the layout, both DRC decks passed and LVS failed with "the
+ports out and vss are shorted (that net is the substrate's)".
+
+## D24. The bank drawn from its table
+
+layout/bias.py draws nerlock_bias (144.28 x 55.66 um, 8031 um2) from the same GROUPS table
+that nerlock/bank.py types out, so a count changed in the table changes the netlist and the
+drawing together. Each unit string is one diffusion 0.42 um high and 128.7 um long with its
+seven L=18 gates in series and no contact on the inner nodes. The strings stack at a 0.70 um
+pitch, so seven poly plates cross every string of a half, and they are the iref gates. The
+array has two mirrored halves about a middle P tap strip, with a tied-off dummy string at both
+ends of each half. Pairs of a port's units take mirrored places, so a port with an even count
+has its centroid on the array's centre line. The odd units of the two tail sides of one
+amplifier share a rank (centroids +/-0.83 to +/-1.11 um off the line), A1 and A2 interleave,
+and the reference's units are innermost. The feeder and the replica strings sit in the array
+with the units that they bias. The 44 cascodes stand in one row under a common vc band above
+the array, and the pfet diode and mirror (8 and 7 units, interleaved, a dummy at each end) in
+their own nwell beside them. LVS drops the 32 dummy devices, and the extraction's 406 devices
+match the schematic's 374.
+
+`signoff run signoff/nerlock_bias.toml` ends in SIGNOFF PASS with the bank_compliance row on
+the extraction: vmin_t1a_v 0.2187 / 0.2077 / 0.2407 V at tt / slow_cold / fast_hot, as the
+schematic with its estimated loads gave. Thirty fixed-seed samples at tt on the extracted bank
+(`signoff sim signoff/nerlock_bias.toml bias --corner tt --samples 30 -j 2`) spread its
+ratios as follows.
+
+| ratio | mean | sigma |
+|---|---|---|
+| t1a / t1b | 0.99666 / 0.99666 | 0.00265 / 0.00340 |
+| t2a / t2b | 0.99559 / 0.99631 | 0.00241 / 0.00252 |
+| t3a / t3b | 0.99569 / 0.99705 | 0.00310 / 0.00243 |
+| r1 / r2 / r3 | 0.20024 / 0.20026 / 0.20039 | 0.00103 / 0.00105 / 0.00080 |
+| ib | 1.00268 | 0.00289 |
+
+The 100 nA ports spread by 0.24-0.34 % against the 0.55 % that their gate area promised
+(section Bias bank), and the one-unit feeds by 0.40-0.52 %.
+
+Layout failures met on the way:
+
+- Licons overlapped where the outer tap strips met the vss bus, and KLayout reported licon.1
+  and licon.3 at both corners, since both strips carried contacts over the corner. Fix: the
+  horizontal strips stop at the bus.
+- via2.1a_b on the iref pad: the pad's centre was off the 5 nm grid, so the snapped via2 came
+  out 0.205 um long. Fix: the centre is snapped first.
+- Magic reported licon.9 and psdm.5a 156 times in the pfet block, because the band's poly
+  contacts were 0.19 um from P diffusion, the nfet value. Fix: 0.235 um, the poly grown to
+  match.
+
+## D25. The macro
+
+layout/core.py places and wires the top cell nerlock (217.925 x 365.610 um, 79676 um2) from
+the five drawn leaves and writes its LEF abstract into build/lef. A1, A3 and A2 stand in one
+row with their tops aligned, so that v2 and v3 meet in one channel under the capacitor pair.
+The pair sits above that channel with c1 on its left and c2 on its right, the bank sits under
+the row with its ten outputs on its top edge in the order of the amplifiers above them, and
+the buffer stands on its side right of A2 with its input facing the channel. The leaves keep
+met1-met3 to themselves. The top cell draws the section's nets as met3 tracks in the two
+channels and met4 drops over the leaves, lands on an amplifier port at its met3 spine or at a
+free place on its met2 track, and takes each last step into a pad on met3. v2 and v3 are the
+two tracks of the channel under the pair, 1 um apart, 127 and 111 um long (352 and 250 um of
+wire with their drops), and vin enters A1 from the left edge on met4 at A1's own level, so
+neither section node runs beside vin or out. The supplies are met5 straps, vdd from a trunk on the left edge and vss from one
+on the right, so they never cross. vss reaches the pair's plate, each amplifier's tap ring,
+the bank and the buffer. Before it is written, the script checks every pair of its own shapes
+of two nets for spacing on every layer.
+
+| pin | metal | edge | what |
+|---|---|---|---|
+| vin | met4 | left, y = 187.6 um | input, into A1 |
+| iref | met3 | left, y = 57.5 um | 100 nA PTAT reference |
+| out | met3 | right, y = 142.0 um | buffer output |
+| vdd | met5 | left trunk, x = 1.2-3.2 um | supply |
+| vss | met5 | right trunk, x = 214.7-216.7 um | ground |
+
+signoff/nerlock_macro.toml runs DRC, LVS against cells/nerlock.spice with its leaves, the LEF
+check and the ac bench's Q at three corners on the macro's extraction. signoff/nerlock.toml
+lists the macro with its layout beside its leaves, so every section bench simulates the flat
+extraction of the whole macro, top-level wiring included, while the model's block decks and the
+block benches get each leaf's own extraction. The model takes the top level's own
+capacitance on v2 and v3 from the same netlist, as the macro's capacitance on the net less
+what the leaves' extractions put on their ports there.
+
+The model's top-level loads read 29.3 fF on v2 and 18.3 fF on v3 at tt, where the section's
+netlist used to carry an estimated 20 fF on each. The top level lowers f0 by 0.4 % and Q by
+about 1 %, as its extra capacitance on v2 predicts, and moves THD and ringing by under 0.5 dB
+and 0.01 mV. The figures with the whole extraction come from `signoff run
+signoff/nerlock.toml` on the working tree of this change, and those without the top level's
+capacitance from `signoff sim signoff/record/nerlock_leaves.toml BENCH --corner C --samples 0`
+on the same tree, where the leaves are extracted and the top level is its schematic.
+
+| figure | tt, whole / without top level | slow_cold | fast_hot |
+|---|---|---|---|
+| f0 (kHz) | 9.807 / 9.847 | 8.525 / 8.556 | 11.186 / 11.237 |
+| Q | 3.792 / 3.829 | 3.826 / 3.859 | 3.759 / 3.800 |
+| THD at 100 mVpp (dB) | -65.46 / -65.83 | -62.31 / -61.86 | -59.47 / -59.93 |
+| ringing (mV) | 0.108 / 0.116 | 0.317 / 0.312 | 0.033 / 0.036 |
+
+The drawn bank and buffer, without the top level, read THD 1.3 dB higher at tt than the
+schematic ones with estimated loads did (-65.83 against -67.1 dB at commit 202d0a4), and the
+worst of the 30 THD samples at fast_hot on the whole extraction is -56.2 dB against -58.3 dB
+there. We have not traced which part of the two cells adds it. The worst sample keeps 16 dB to
+the THD row, and the corners keep 9 dB to the stretch row.
+
+The planted fault macro_open_v2 drops the top cell's wire from A3's output to v2, and the
+macro's LVS fails on it.
+
+Layout failures met on the way:
+
+- The first wiring named each amplifier drop after the amplifier's own port (out) instead of
+  the section's net, so two nets seemed to share v2's track. The script's own spacing check
+  stopped it ("out and v2 too close on met3"). Fix: each drop carries the section's net.
+- With the buffer upright, its input pad sat below its ib pad on its left edge, so v3 from
+  above and ib from below had to cross on met4. Fix: the last step into each pad runs on met3.
+- The first floorplan set the buffer upright right of A2, which made the macro 260 um wide
+  and 94855 um2, 54 % of it leaves. Turned on its side, with its inputs facing the channel and
+  the trunks 5 um from the leaves, the macro is 79676 um2.
+- A configuration that lists nerlock without a layout is refused ("nerlock has no layout"),
+  so the comparison without the top level's capacitance (signoff/record/nerlock_leaves.toml)
+  leaves nerlock unlisted and each deck's own include of cells/nerlock.spice stands.
+- Once the macro was listed, every section bench that named the leaves in its `cell` list was
+  refused, since its deck instantiates only nerlock. Fix: those benches name nerlock, the
+  loops bench the leaves it instantiates, and the model's command both.
+
+## D26. The flat macro's power-up stalled some transients
+
+With the whole macro extracted, a few of the 30-sample transients took ten times their usual
+time: thd fast_hot samples 10 and 15 took 746 and 942 s against about 100 s for the others,
+step tt sample 7 took 370 s against about 40 s, and tone at fast_hot 480 s, so signoff's spec
+check took 2096 s (first sign-off run on the macro). The time went into the first
+microsecond of the supply ramp. On step tt sample 7, 4075 of the 5907 accepted time points
+of a 3 ms run lay in the first 5 us, with 21 Newton iterations a point, while vdd was near
+0.1 V and every device far below threshold. The stall is chaotic: dropping any small group of
+the top cell's capacitors, shortening the run or changing the time step by 0.03 % removes it,
+and the integration method (gear) or tighter abstol and vntol did not cure it. Fix: the
+models configuration gives ngspice `rshunt=1e13`, 0.1 pS from every node to ground. The
+four worst runs then took 32, 71, 66 and 100 s, and their figures moved by at most 0.01 dB
+of THD, 0.002 uV of ringing and 0.0003 of tone gain (thd_db -58.340 against -58.346, ring_mv
+0.05127 against 0.05127, gain_10k 3.16598 against 3.16570; scratch reruns of the runs' own
+decks). On v2 and v3, 0.1 pS is 1.5e-5 of an amplifier's output conductance.
+
 ## Model
 
 nerlock/model.py writes the section's node equations with every amplifier as a three-port.
 Block simulations at the corner give each amplifier's Y parameters at 10 kHz (G from each
 input with its phase, the output admittance g_o + sC_o, the input admittances), its DC curve
 over +/-0.8 V, the slope of G with the common mode and its output current noise, and they
-give C1 and C2 from the drawn pair and the buffer's gain, input admittance and noise. Each G
+give C1 and C2 from the drawn pair and the buffer's gain, input admittance and noise. The top
+level's own capacitance on v2 and v3 comes from the macro's extraction in the same netlist, as
+the net's capacitance less what the leaves put on their ports there (D25). Each G
 enters as G_dc (1 - s tau), which holds its excess phase at f0, and each admittance as g + sC.
 The same command then runs the ac bench's deck on the section, compares Q, and drives the
 amplifiers and the buffer with the section's phasors at f0 for the distortion and the
@@ -728,7 +904,7 @@ reference unit for unit, so each current ratio is a count of units.
 |---|---|---|---|
 | t1a, t1b | 100 nA each | 5 | tail sides of A1 |
 | t2a, t2b | 100 nA each | 5 | tail sides of A2 |
-| t3a, t3b | 80 nA each | 4 | tail sides of A3 |
+| t3a, t3b | 100 nA each | 5 | tail sides of A3 |
 | r1, r2, r3 | 20 nA each | 1 | diffusor-replica feeds of A1, A2, A3 |
 | ib | 100 nA | 5 | buffer bias |
 
@@ -756,6 +932,6 @@ feeder lifts vc, so there is no zero-current state. The bank draws Isat + 7/8 Is
 the first cut, with r3's half unit still in (about 14 pF on iref), t1a reached 99 % of its
 current 0.11 ms after a 10 us supply ramp at tt and 0.13 ms at ss, 0 C, 1.62 V (scratch
 transient). Since A3's replica feed was lowered to 20 nA, r3 is a single unit and the half
-unit of D6 is gone. The wire loads Cw_* are estimates, removed when the bank is drawn, and
-the strings' inner diffusions are abutted, so they get none. Changing the reference count
+unit of D6 is gone. The bank is drawn and extracted (D24), so it carries no estimated wire
+loads. Changing the reference count
 scales every output by 5 over the new count.
