@@ -80,7 +80,7 @@ isolated p-well over a deep n-well tied to vdd.
 ## Results
 
 Every row at each corner, from the sign-off run of CI (`.ci/run`, which calls `make test`,
-on a clean clone of commit COMMIT, 2026-12-25). Every bench simulates the Magic extraction
+on a clean clone of commit c7fb501, 2026-12-25). Every bench simulates the Magic extraction
 (capacitance only) of the whole macro, top-level wiring included. Mismatch rows take 30
 fixed-seed samples.
 

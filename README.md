@@ -56,7 +56,7 @@ edges, the supplies on met5 trunks. `make gds` writes its abstract to build/lef/
 
 ## Results
 
-From CI's `.ci/run` (which calls `make test`) on a clean clone of commit COMMIT, 2026-12-25.
+From CI's `.ci/run` (which calls `make test`) on a clean clone of commit c7fb501, 2026-12-25.
 `signoff run signoff/nerlock.toml` simulates every bench on the Magic extraction (capacitance
 only) of the whole macro, top-level wiring included, and the block benches on each leaf's own
 extraction. Every binding, stretch and project row was met, and the run ended in SIGNOFF OPEN
@@ -127,9 +127,9 @@ under `$PDK_ROOT`, and **`signoff`**, the sign-off command (`signoff help`). Onl
 of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means every failure is on
 the pending list.
 
-    make sim          # the main job: draws the core, then every bench at tt through `signoff sim`
+    make sim          # the main job: draws the macro, then every bench at tt through `signoff sim`
                       # (make sim CORNER=slow_cold, make corners for the other corners)
-    make test         # the tests: pytest, the drawn core, `signoff run` on each configuration
+    make test         # the tests: pytest, the drawn macro, `signoff run` on each configuration
                       # in signoff/, the pending list
     make gds          # layout/core.py draws every cell and the macro into build/gds, and the
                       # macro's LEF abstract into build/lef
@@ -150,9 +150,10 @@ script use it. `make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 in
 ## Layout of the repository
 
 `cells/` one subcircuit a file; `benches/` plain ngspice decks (ac, step, noise, thd, supply,
-tone, loops, the block benches ota, bias, buf, and the drawn cells' own benches ota_fwd,
-ota_fb, cap); `layout/` the gdstk script of the macro and its leaves (core.py, with buf.py and bias.py for the
-buffer and the bank) and the PNG generator; `nerlock/`
+tone, loops, the block benches ota, bias, buf, the drawn cells' own benches ota_fwd, ota_fb,
+cap, and estimates.sp, the one estimate that the extraction leaves out); `layout/` the gdstk
+script of the macro and its leaves (core.py, with buf.py and bias.py for the buffer and the
+bank) and the PNG generator; `nerlock/`
 Python (measure.py, the benches' measurement code; model.py, the section's model and the
 `model` bench; largesignal.py, the model's time-domain step; budget.py, the distortion budget;
 gmid.py; bank.py, which types out the bias bank; attribute.py, the mismatch

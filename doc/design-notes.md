@@ -595,10 +595,10 @@ what the leaves' extractions put on their ports there.
 The model's top-level loads read 29.3 fF on v2 and 18.3 fF on v3 at tt, where the section's
 netlist used to carry an estimated 20 fF on each. The top level lowers f0 by 0.4 % and Q by
 about 1 %, as its extra capacitance on v2 predicts, and moves THD and ringing by under 0.5 dB
-and 0.01 mV. The figures with the whole extraction come from `signoff run
-signoff/nerlock.toml` on the working tree of this change, and those without the top level's
-capacitance from `signoff sim signoff/record/nerlock_leaves.toml BENCH --corner C --samples 0`
-on the same tree, where the leaves are extracted and the top level is its schematic.
+and 0.01 mV. The figures with the whole extraction come from CI's sign-off run on commit c7fb501, and
+those without the top level's capacitance from `signoff sim signoff/record/nerlock_leaves.toml
+BENCH --corner C --samples 0` on the same tree, where the leaves are extracted and the top level
+is its schematic.
 
 | figure | tt, whole / without top level | slow_cold | fast_hot |
 |---|---|---|---|
