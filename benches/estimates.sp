@@ -1,4 +1,4 @@
-* Estimates that the extraction leaves out, one value each, included by every deck that uses them
+* ESTIMATES THAT THE EXTRACTION LEAVES OUT
 
 * nerlock_buf: M1's p-well junction beyond its linear extraction
 * The kit's pw2dn diode gives 13.2 fF for the drawn 29.3 um2 hole at 1.42 V reverse (tt), and

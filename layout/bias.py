@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from core import CAP, CONTACT, END, GAP, IMPLANT, PITCH, STUB, TAP, TEXT, TRACK, VIA1, VIA2, fit, rect, snap
+from core import CAP, CONTACT, END, GAP, IMPLANT, PITCH, STUB, TAP, TRACK, VIA1, VIA2, fit, rect, snap, text
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nerlock import bank  # noqa: E402
@@ -445,5 +445,4 @@ def draw_bias():
 
 
 def label(cell, net, x, y):
-    layer, texttype = TEXT["met3"]
-    cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=layer, texttype=texttype))
+    text(cell, "met3", net, x, y)

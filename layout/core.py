@@ -509,6 +509,8 @@ STRAP = 2.0            # met5 supply straps
 STRAP_GAP = 2.0
 CELL_GAP = 6.0         # leaf to leaf; the buffer's deep n-well needs 4.5 to other nwell
 EDGE = 5.0             # leaves to the macro's edge, room for a supply trunk
+BUFFER_GAP = 12.0      # A2 to the buffer: the deep n-well's 4.5 and the buffer's vss drop
+CHANNEL_MARGIN = 3.0   # a channel's outer tracks to the leaves beside it
 CHANNEL_PITCH = 1.0    # met3 tracks in a channel
 VIA = {"via1": (0.15, "met1", "met2"), "via2": (0.2, "met2", "met3"),
        "via3": (0.2, "met3", "met4"), "via4": (0.8, "met4", "met5")}
@@ -591,8 +593,7 @@ class Top:
                 self.box(metal, x - w / 2, y - h / 2, x + w / 2, y + h / 2, net)
 
     def label(self, net, layer, x, y):
-        number, texttype = TEXT[layer]
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=texttype))
+        text(self.cell, layer, net, x, y)
 
     def check(self):
         """Shapes of two nets drawn here keep their spacing on every layer."""
@@ -674,8 +675,9 @@ def draw_nerlock():
     top = Top("nerlock")
     fwd = ota("nerlock_ota_fwd", OTA_FWD)
     fb = ota("nerlock_ota_fb", OTA_FB)
+    import bias as bank_layout
     cpair = draw_cpair()
-    bias = draw_bias()
+    bank = draw_bias()
     buffer = draw_buf()
 
     # FLOORPLAN
@@ -687,23 +689,23 @@ def draw_nerlock():
     for instance, amplifier in (("xa1", fwd), ("xa3", fb), ("xa2", fwd)):
         top.place(instance, amplifier, left, row_top)
         left += width(amplifier) + CELL_GAP
-    row_left, row_bottom, _, _ = top.outline("xa1")
+    row_left = top.outline("xa1")[0]
     row_bottom = min(top.outline(i)[1] for i in ("xa1", "xa2", "xa3"))
     row_right = top.outline("xa2")[2]
     middle = (row_left + row_right) / 2
 
-    channel_a = [row_top + 3.0 + CHANNEL_PITCH * i for i in range(2)]  # v2, v3
-    cpair_top = channel_a[-1] + 3.0 + (cpair.bounding_box()[1][1] - cpair.bounding_box()[0][1])
+    channel_a = [row_top + CHANNEL_MARGIN + CHANNEL_PITCH * i for i in range(2)]  # v2, v3
+    cpair_top = channel_a[-1] + CHANNEL_MARGIN + (cpair.bounding_box()[1][1] - cpair.bounding_box()[0][1])
     top.place("xc", cpair, middle - width(cpair) / 2, cpair_top)
 
-    top.place("xbuf", buffer, row_right + CELL_GAP + 6.0, row_top, rotation=-90)
+    top.place("xbuf", buffer, row_right + BUFFER_GAP, row_top, rotation=-90)
     buffer_pads = {net: top.frame("xbuf", box) for net, box in pads(buffer).items()}
     buf_left, buf_bottom, buf_right, _ = top.outline("xbuf")
 
-    outputs = ["t1a", "r1", "t1b", "t3a", "r3", "t3b", "t2a", "r2", "t2b", "ib"]
-    channel_b = [row_bottom - 3.0 - CHANNEL_PITCH * i for i in range(len(outputs))]
-    top.place("xbias", bias, middle - width(bias) / 2, channel_b[-1] - 3.0)
-    bank_pads = {net: top.frame("xbias", box) for net, box in pads(bias).items()}
+    outputs = bank_layout.TOP_PORTS  # the bank's top edge, left to right
+    channel_b = [row_bottom - CHANNEL_MARGIN - CHANNEL_PITCH * i for i in range(len(outputs))]
+    top.place("xbias", bank, middle - width(bank) / 2, channel_b[-1] - CHANNEL_MARGIN)
+    bank_pads = {net: top.frame("xbias", box) for net, box in pads(bank).items()}
     centre = lambda box: ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
     # CHANNEL A: v2 and v3

@@ -52,7 +52,7 @@ def plot_ac(build, corner, out):
     a2.set_ylabel("phase (deg)")
     a2.set_xlabel("frequency (Hz)")
     a2.grid(True, which="both", alpha=0.3)
-    a1.set_title(f"Nerlock AC response, ac bench, {corner}, extracted core\nrun {run}", fontsize=9)
+    a1.set_title(f"Nerlock AC response, ac bench, {corner}, extracted macro\nrun {run}", fontsize=9)
     _save(fig, out)
 
 
@@ -66,7 +66,7 @@ def plot_step(build, corner, out):
     ax.set_ylabel("V")
     ax.legend(loc="upper right", fontsize=8)
     ax.grid(True, alpha=0.3)
-    ax.set_title(f"Full-supply input steps, step bench, {corner}, extracted core\nrun {run}",
+    ax.set_title(f"Full-supply input steps, step bench, {corner}, extracted macro\nrun {run}",
                  fontsize=9)
     _save(fig, out)
 
@@ -85,7 +85,7 @@ def plot_noise(build, corner, out):
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (uV/rtHz)")
     ax.grid(True, which="both", alpha=0.3)
-    ax.set_title(f"Output noise density, noise bench, {corner}, extracted core\nrun {run}",
+    ax.set_title(f"Output noise density, noise bench, {corner}, extracted macro\nrun {run}",
                  fontsize=9)
     _save(fig, out)
 
