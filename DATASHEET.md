@@ -5,9 +5,9 @@ of a bearing-vibration channel, in front of its envelope detector. It runs from 
 1.98 V and 0 to 70 C on about 1.8 uA, and it has no large-signal limit cycle. Every
 transconductance is set by the bench's PTAT reference current through ratios of like
 devices, so f0 follows mainly the MIM capacitors and Q barely moves over the corners. Its
-gain at f0 holds within 0.7 dB up to the rated 100 mVpp, and THD stays under -58 dB there on
-every sampled die, so the envelope detector behind it reads amplitude without a bias from the
-section.
+gain at f0 holds within 0.7 dB up to the rated 100 mVpp, and THD at 100 mVpp stays under
+-56 dB in each of 30 mismatch samples at fast_hot, so the envelope detector behind it reads
+amplitude without a bias from the section.
 
 The classic section locks into a rail-to-rail oscillation once the feedback amplifier's slew
 current exceeds 0.809 times the forward amplifiers' (C. Mead, "Analog VLSI and Neural
@@ -48,15 +48,16 @@ G1 = G2 = G and C1 = C2 = C, f0 = G/(2 pi C) and Q = 1/(2 (1 - alpha)).
 Nerlock is delivered as one hard macro, nerlock, 217.925 x 365.610 um (79676 um2), drawn by
 layout/core.py with its LEF abstract (CLASS BLOCK, pins on their metal, li1 and met1-met5
 obstructed over the whole outline). The supplies are met5 trunks along the left and right
-edges, and nothing inside the macro uses met5 but the supply straps.
+edges, vdd from y = 0 to 218.9 um and vss from y = 0 to 229.1 um, and nothing inside the macro
+uses met5 but the supply straps.
 
 | pin | metal | where (um, from the lower left corner) |
 |---|---|---|
 | vin | met4 | left edge, y = 187.6 |
 | iref | met3 | left edge, y = 57.5 |
 | out | met3 | right edge, y = 142.0 |
-| vdd | met5 | trunk x = 1.2-3.2, full height |
-| vss | met5 | trunk x = 214.7-216.7, full height |
+| vdd | met5 | trunk x = 1.2-3.2, y = 0-218.9 |
+| vss | met5 | trunk x = 214.7-216.7, y = 0-229.1 |
 
 ![The macro](doc/nerlock.png)
 
