@@ -298,9 +298,8 @@ def draw_bias():
 
         # poly contact slot, out to the iref track
         y, _ = span(rows["slot"], rows["slot"] + CONTACT, side)
-        for x in plates:
-            contact_row(cell, x, x + SEGMENT_L, y, 0.08, True)
-        rect(cell, "npc", plates[0], y - 0.1, plates[-1] + SEGMENT_L, y + CONTACT + 0.1)
+        cuts = [contact_row(cell, x, x + SEGMENT_L, y, 0.08, True) for x in plates]
+        rect(cell, "npc", cuts[0][0] - 0.1, y - 0.1, cuts[-1][1] + 0.1, y + CONTACT + 0.1)  # 0.1 round the row
         rect(cell, "met1", iref_x - 0.2, y + CONTACT / 2 - STUB / 2, plates[-1] + SEGMENT_L, y + CONTACT / 2 + STUB / 2)
         via1(cell, iref_x, y + CONTACT / 2)
         slot_ys.append(y + CONTACT / 2)
@@ -324,10 +323,11 @@ def draw_bias():
                 poly_cut = y0 - CUT_SPACE["nfet"] - CONTACT
                 tap_edge = y0 - extension - TAP_SPACE
                 li = (tap_edge - 0.1, cut + CONTACT)
+            cuts = []
             for x in plates:
                 rect(cell, "poly", x, poly[0], x + SEGMENT_L, poly[1])
-                contact_row(cell, x, x + SEGMENT_L, poly_cut, 0.08, False)
-            rect(cell, "npc", plates[0], poly_cut - 0.1, plates[-1] + SEGMENT_L, poly_cut + CONTACT + 0.1)
+                cuts.append(contact_row(cell, x, x + SEGMENT_L, poly_cut, 0.08, False))
+            rect(cell, "npc", cuts[0][0] - 0.1, poly_cut - 0.1, cuts[-1][1] + 0.1, poly_cut + CONTACT + 0.1)
             rect(cell, "li", end_left - 0.08, li[0], bus[0] + TAP / 2, li[1])
 
         # implant over the half's strings

@@ -1,4 +1,4 @@
-"""layout/core.py's top cell: the leaves it places, its LEF abstract and its own spacing check."""
+"""layout/core.py's top cell: its leaves, LEF abstract, own spacing check and the npc round poly contacts."""
 import os
 import re
 import sys
@@ -77,3 +77,20 @@ def test_pad_without_metal_fails():
     core.text(cell, "met3", "out", 5, 5)
     with pytest.raises(ValueError, match="label out has no met3 pad"):
         core.pads(cell)
+
+
+def test_npc_encloses_every_poly_contact_by_0p1(macro):
+    # licon.15 of the kit's KLayout deck (FEOL group), which the sign-off's deck leaves out
+    cell, _ = macro
+    flat = cell.copy("flat", deep_copy=True).flatten()
+
+    def layer(name):
+        number, datatype = core.LAYER[name]
+        return [p for p in flat.polygons if (p.layer, p.datatype) == (number, datatype)]
+
+    poly_contacts = core.gdstk.boolean(layer("licon"), layer("poly"), "and")
+    assert len(poly_contacts) > 100
+    grown = core.gdstk.offset(poly_contacts, 0.1 - 1e-4, join="miter")
+    bare = core.gdstk.boolean(grown, layer("npc"), "not")
+    where = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[0][1], 3)) for p in bare})
+    assert not where, f"{len(where)} poly contacts with under 0.1 um of npc round them, at {where[:3]}"
