@@ -110,6 +110,11 @@ def contact_row(cell, x0, x1, y, margin, mcon):
     return first, last
 
 
+def npc_round(cell, x0, y0, x1, y1):
+    """NPC 0.1 beyond a block of poly contacts (licon.15)."""
+    rect(cell, "npc", x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+
+
 def contact_column(cell, x, y0, y1, margin, mcon):
     count, offset = fit(y1 - y0, margin)
     first = y0 + offset
@@ -194,7 +199,7 @@ def column_row(cell, x0, y0, width, length, count, kind, upper_mcon=True):
     ends = []
     for x in (first - space - CONTACT, last + space):
         low, high = contact_column(cell, x, band[0], band[1], BAND_MARGIN, True)
-        rect(cell, "npc", x - 0.1, low - 0.1, x + CONTACT + 0.1, high + 0.1)
+        npc_round(cell, x, low, x + CONTACT, high)
         rect(cell, "met1", x + CONTACT / 2 - STUB / 2, low - 0.06, x + CONTACT / 2 + STUB / 2, high + 0.06)
         ends.append(x + CONTACT / 2)
 
@@ -208,7 +213,7 @@ def column_row(cell, x0, y0, width, length, count, kind, upper_mcon=True):
         for y in (below, above):
             contact_row(cell, x, x + width, y, 0.06, False)
         low, high = contact_column(cell, cut_x, band[0], band[1], BAND_MARGIN, False)
-        rect(cell, "npc", cut_x - 0.1, low - 0.1, cut_x + CONTACT + 0.1, high + 0.1)
+        npc_round(cell, cut_x, low, cut_x + CONTACT, high)
         li_x0 = min(cut_x, x + 0.115)
         li_x1 = max(cut_x + CONTACT, x + width - 0.115)
         dummies.append((li_x0, li_x1))
@@ -299,7 +304,7 @@ def draw_bias():
         # poly contact slot, out to the iref track
         y, _ = span(rows["slot"], rows["slot"] + CONTACT, side)
         cuts = [contact_row(cell, x, x + SEGMENT_L, y, 0.08, True) for x in plates]
-        rect(cell, "npc", cuts[0][0] - 0.1, y - 0.1, cuts[-1][1] + 0.1, y + CONTACT + 0.1)  # 0.1 round the row
+        npc_round(cell, cuts[0][0], y, cuts[-1][1], y + CONTACT)
         rect(cell, "met1", iref_x - 0.2, y + CONTACT / 2 - STUB / 2, plates[-1] + SEGMENT_L, y + CONTACT / 2 + STUB / 2)
         via1(cell, iref_x, y + CONTACT / 2)
         slot_ys.append(y + CONTACT / 2)
@@ -327,7 +332,7 @@ def draw_bias():
             for x in plates:
                 rect(cell, "poly", x, poly[0], x + SEGMENT_L, poly[1])
                 cuts.append(contact_row(cell, x, x + SEGMENT_L, poly_cut, 0.08, False))
-            rect(cell, "npc", cuts[0][0] - 0.1, poly_cut - 0.1, cuts[-1][1] + 0.1, poly_cut + CONTACT + 0.1)
+            npc_round(cell, cuts[0][0], poly_cut, cuts[-1][1], poly_cut + CONTACT)
             rect(cell, "li", end_left - 0.08, li[0], bus[0] + TAP / 2, li[1])
 
         # implant over the half's strings

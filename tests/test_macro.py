@@ -80,7 +80,7 @@ def test_pad_without_metal_fails():
 
 
 def test_npc_encloses_every_poly_contact_by_0p1(macro):
-    # licon.15 of the kit's KLayout deck (FEOL group), which the sign-off's deck leaves out
+    # licon.15 of the kit's KLayout deck (FEOL group); signoff's drc passed the bank at 0.08 um
     cell, _ = macro
     flat = cell.copy("flat", deep_copy=True).flatten()
 
@@ -93,4 +93,4 @@ def test_npc_encloses_every_poly_contact_by_0p1(macro):
     grown = core.gdstk.offset(poly_contacts, 0.1 - 1e-4, join="miter")
     bare = core.gdstk.boolean(grown, layer("npc"), "not")
     where = sorted({(round(p.bounding_box()[0][0], 3), round(p.bounding_box()[0][1], 3)) for p in bare})
-    assert not where, f"{len(where)} poly contacts with under 0.1 um of npc round them, at {where[:3]}"
+    assert not where, f"{len(where)} places with under 0.1 um of npc round a poly contact, first at {where[:3]}"
